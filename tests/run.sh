@@ -1,0 +1,61 @@
+#!/bin/sh
+# own tests, build and sign-off, counted; the last line is the count
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build/tests
+passed=0
+failed=0
+magic_batch="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
+
+# a suite prints its own "N passed, N failed"; no such line counts as one failure
+suite() {
+    name=$1
+    shift
+    echo "== $name"
+    "$@" >build/tests/$name.out 2>&1 </dev/null
+    status=$?
+    cat build/tests/$name.out
+    counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed' build/tests/$name.out | tail -n 1)
+    if [ -z "$counts" ]; then
+        echo "$name: no count line (exit $status)"
+        failed=$((failed + 1))
+        return
+    fi
+    set -- $counts
+    passed=$((passed + $1))
+    failed=$((failed + $3))
+    if [ "$status" -ne 0 ] && [ "$3" -eq 0 ]; then
+        echo "$name: exit $status with no failed test"
+        failed=$((failed + 1))
+    fi
+}
+
+# a step passes on exit 0; a signoff run also needs a PASS or OPEN verdict
+step() {
+    name=$1
+    shift
+    echo "== $name"
+    "$@" >build/tests/$name.out 2>&1 </dev/null
+    status=$?
+    cat build/tests/$name.out
+    verdict=$(grep -E '^SIGNOFF ' build/tests/$name.out | tail -n 1)
+    case "$name:$status:$verdict" in
+        signoff_*:0:"SIGNOFF PASS"*|signoff_*:0:"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+        signoff_*) failed=$((failed + 1)); echo "$name: failed (exit $status)" ;;
+        *:0:*) passed=$((passed + 1)) ;;
+        *) failed=$((failed + 1)); echo "$name: failed (exit $status)" ;;
+    esac
+}
+
+suite sizing tclsh tests/sizing.test
+suite primitives $magic_batch tests/primitives.test
+step adc make adc
+suite cellsizes tclsh tests/cellsizes.test
+step lock signoff lock
+step signoff_sinter signoff run signoff/sinter.toml -j "${JOBS:-$(nproc)}"
+step signoff_sar8 signoff run signoff/sar8.toml -j "${JOBS:-$(nproc)}"
+
+echo "== signoff/pending"
+cat signoff/pending
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

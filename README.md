@@ -1,0 +1,48 @@
+# sinter-tiles
+
+sinter-tiles is a Magic Tcl library of analog layout primitives for the SKY130 1.8 V devices, and
+sar8, an 8-bit 2 MS/s SAR ADC tiled only from those primitives and sky130_fd_sc_hd cells. The ADC
+digitises the baseband of a wake-up receiver.
+
+sar8 is fully differential. Each input is sampled on the top plates of a binary-weighted MIM array
+through a CMOS track-and-hold, and the bottom plates are switched between vdd and vss, so the supply
+is also the reference. A dynamic comparator and synchronous SAR logic of standard cells decide one bit
+per cycle of a 24 MHz clock, 12 cycles a conversion.
+
+The primitives are Magic Tcl calls that each draw one cell with the kit's own device generators and
+return its name. `source sinter.tcl` inside Magic, started with the sky130A magicrc, loads them.
+
+| Call | Draws | State |
+|---|---|---|
+| `sinter::tgate -dummy half -w 1` | a transmission gate with its half-size dummy | built |
+| `sinter::ring -type p -around $cell` | a closed tap ring around a cell | built |
+| `sinter::block th`, `sinter::block th_nodummy` | the track-and-hold, with and without dummies | built |
+| `sinter::pair`, `sinter::mirror`, `sinter::caparray`, `sinter::block sar8` | | not built yet |
+
+Device sizes come from the sizing scripts in sizing/, which write sizing/values.tcl and
+doc/sizing.rst. Open items are listed in signoff/pending.
+
+## Set-up and use
+
+On a fresh machine with the tools below, two commands do all the work:
+
+```
+make adc     # sizing if its sources changed, then every cell into build/ (GDS and .mag)
+make test    # own tests, make adc, make check, then prints signoff/pending
+```
+
+`make check` runs `signoff run` on signoff/sinter.toml and signoff/sar8.toml. `make views` and
+`make mc` are not built yet and stop with an error.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic, with the sky130A PDK under PDK_ROOT | layout, in batch |
+| ngspice 45 | sizing sweeps and benches |
+| netgen, KLayout | LVS and DRC, run by signoff |
+| tclsh 8.6 with tcllib | sizing and tcltest |
+| signoff | the project's sign-off (DRC, LVS, extraction, benches, limits) |
+
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on signoff/pending.
