@@ -1,0 +1,281 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {kit rules spice steps report} {
+    source [file join $root sizing $part.tcl]
+}
+set script [file join $root sizing size.tcl]
+set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/nonexistent"}]
+set scratch [file join $root build tests sizing]
+file delete -force $scratch
+file mkdir $scratch
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance * abs($expected)}]
+}
+
+proc doc_text {} {
+    set path [file join $::root doc sizing.rst]
+    if {![file exists $path]} {
+        error "doc/sizing.rst is missing; run tclsh sizing/size.tcl"
+    }
+    return [sizer::read_text $path]
+}
+
+# the kit files the sizing reads, copied so that they can be damaged
+proc copy_kit {name} {
+    set target [file join $::scratch $name sky130A]
+    set source [file join $::pdk sky130A]
+    foreach folder {libs.tech/combined/continuous libs.tech/magic libs.ref/sky130_fd_sc_hd/spice} {
+        file mkdir [file join $target $folder]
+    }
+    file copy [file join $source libs.tech combined sky130.lib.spice] [file join $target libs.tech combined]
+    foreach path [glob [file join $source libs.tech combined continuous *.spice]] {
+        file copy $path [file join $target libs.tech combined continuous]
+    }
+    file copy [file join $source libs.tech magic sky130A.tech] [file join $target libs.tech magic]
+    file copy [file join $source libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice] \
+        [file join $target libs.ref sky130_fd_sc_hd spice]
+    return [file dirname $target]
+}
+
+proc damage {path from to} {
+    set text [sizer::read_text $path]
+    if {[string first $from $text] < 0} {
+        error "damage: $from not in $path"
+    }
+    sizer::write_file $path [string map [list $from $to] $text]
+}
+
+# runs the entry point and returns its exit status and output
+proc run_sizing {args} {
+    set status [catch {exec tclsh $::script {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [list [lindex $code 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+# kT/C
+test ktc-hand {kT/C bound against the hand figure of doc/sizing.rst (0.67 fF)} -body {
+    near [sizer::ktc_min_capacitance 125 [sizer::lsb]] 0.67e-15 0.02
+} -result 1
+
+test ktc-doc {doc/sizing.rst states the hand figure} -body {
+    expr {[string first "0.67 fF" [doc_text]] >= 0}
+} -result 1
+
+test ktc-limit {a capacitance just under the bound fails, just over passes} -body {
+    set minimum [sizer::ktc_min_capacitance 125 [sizer::lsb]]
+    list [sizer::ktc_ok [expr {$minimum * 0.999}] $minimum] [sizer::ktc_ok [expr {$minimum * 1.001}] $minimum]
+} -result {0 1}
+
+# unit capacitor
+test unit-factor {sigma_DNL over sigma_u at the stage-7 carry is sqrt(63.5)} -body {
+    near [sizer::dnl_sigma_factor 7] 7.97 0.001
+} -result 1
+
+test unit-hand {a 1 um unit at the nominal kit figures: 2.6 fF and 0.41 %} -body {
+    list [near [sizer::mim_capacitance 1 1 2.0e-3 0.15] 2.645e-3 0.01] [near [sizer::mim_sigma 1 1 4.7e-3 0.15] 0.0041 0.01]
+} -result {1 1}
+
+test unit-limit {3.5 sigma_DNL just over 0.1 LSB fails, just under passes} -body {
+    set factor [sizer::dnl_sigma_factor 7]
+    set edge [expr {0.1 / 3.5 / $factor}]
+    list [sizer::dnl_ok [expr {$edge * 1.001}] $factor] [sizer::dnl_ok [expr {$edge * 0.999}] $factor]
+} -result {0 1}
+
+test unit-pick {the picked unit holds at every dw and the next smaller one does not} -body {
+    set factor [sizer::dnl_sigma_factor 7]
+    set width [sizer::pick_unit 1.0 0.05 4.7e-3 {0.15 0.245 0.055} $factor]
+    set smaller [expr {$width - 0.05}]
+    list $width [sizer::dnl_ok [sizer::mim_sigma $width $width 4.7e-3 0.055] $factor] \
+        [sizer::dnl_ok [sizer::mim_sigma $smaller $smaller 4.7e-3 0.055] $factor]
+} -result {1.3 1 0}
+
+test unit-minimum {the unit never goes under capm.1} -body {
+    sizer::pick_unit 1.0 0.05 1e-6 {0.15} [sizer::dnl_sigma_factor 7]
+} -result 1.0
+
+# settling
+test settling-hand {settling bound against the hand figure of doc/sizing.rst (20.0 ns)} -body {
+    near [sizer::settling_rc_max 3.6 125e-9 [sizer::lsb]] 20.0e-9 0.005
+} -result 1
+
+test settling-doc {doc/sizing.rst states the hand figure} -body {
+    expr {[string first "20.0 ns" [doc_text]] >= 0}
+} -result 1
+
+test settling-limit {an RC just over 20 ns fails, just under passes} -body {
+    set bound [sizer::settling_rc_max 3.6 125e-9 [sizer::lsb]]
+    list [sizer::settling_ok 1000 [expr {$bound / 1000 * 1.002}] $bound] \
+        [sizer::settling_ok 1000 [expr {$bound / 1000 * 0.998}] $bound]
+} -result {0 1}
+
+# tracking distortion
+test spread-hand {the time-constant spread bound is about 0.744 ns} -body {
+    near [sizer::spread_tau_max [sizer::lsb] 937.5e3 [sizer::amplitude -1]] 0.744e-9 0.005
+} -result 1
+
+test spread-limit {a spread just over the bound fails, just under passes} -body {
+    set bound [sizer::spread_tau_max [sizer::lsb] 937.5e3 [sizer::amplitude -1]]
+    set capacitance 1e-12
+    list [sizer::spread_ok $capacitance [expr {200 + $bound / $capacitance * 1.001}] 200 $bound] \
+        [sizer::spread_ok $capacitance [expr {200 + $bound / $capacitance * 0.999}] 200 $bound]
+} -result {0 1}
+
+test sndr-limit {55.9 dB fails and 56 dB passes} -body {
+    list [sizer::sndr_ok 55.9] [sizer::sndr_ok 56.0]
+} -result {0 1}
+
+test sndr-pure {a pure coherent sine has no noise bins} -body {
+    set record {}
+    for {set index 0} {$index < 32} {incr index} {
+        lappend record [expr {0.8 * sin(2 * acos(-1) * 15 * $index / 32.0 + 0.3) + 0.1}]
+    }
+    expr {[sizer::sndr $record 15] > 200}
+} -result 1
+
+test sndr-harmonic {a third harmonic at -50 dBc gives 50 dB} -body {
+    set record {}
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index < 32} {incr index} {
+        lappend record [expr {sin(2 * $pi * 15 * $index / 32.0) + pow(10, -2.5) * sin(2 * $pi * 45 * $index / 32.0 + 1)}]
+    }
+    near [sizer::sndr $record 15] 50.0 0.002
+} -result 1
+
+test sndr-bin {a bin outside the record is an error} -body {
+    sizer::sndr {1 2 3 4 5 6 7 8} 4
+} -returnCodes error -match glob -result {sndr: bin 4 does not fit 8 samples}
+
+# hold droop
+test droop-limit {a droop just over LSB/4 fails, just under passes} -body {
+    set lsb [sizer::lsb]
+    set capacitance 0.8e-12
+    set current [expr {$lsb / 4 * $capacitance / 320e-9}]
+    list [sizer::droop_ok [sizer::droop [expr {$current * 1.001}] 320e-9 $capacitance] $lsb] \
+        [sizer::droop_ok [sizer::droop [expr {-$current * 1.001}] 320e-9 $capacitance] $lsb] \
+        [sizer::droop_ok [sizer::droop [expr {$current * 0.999}] 320e-9 $capacitance] $lsb]
+} -result {0 0 1}
+
+# worst points and corners
+test greatest-first {peak first in the sweep} -body {
+    sizer::greatest {0.0 0.1 0.2 0.3} {900 400 300 200}
+} -result {0.0 900}
+
+test greatest-last {peak last in the sweep} -body {
+    sizer::greatest {0.0 0.1 0.2 0.3} {200 300 400 900}
+} -result {0.3 900}
+
+test least-both {least first and last} -body {
+    list [sizer::least {0.0 0.1 0.2} {100 300 200}] [sizer::least {0.0 0.1 0.2} {300 200 100}]
+} -result {{0.0 100} {0.2 100}}
+
+test greatest-mismatch {positions and values of unequal length are an error} -body {
+    sizer::greatest {0.0 0.1} {1 2 3}
+} -returnCodes error -match glob -result {greatest: 2 positions for 3 values}
+
+test corner-both {worst corner in either order} -body {
+    list [sizer::worst_corner {ss_cold 570 ff_hot 280}] [sizer::worst_corner {ff_hot 280 ss_cold 570}]
+} -result {ss_cold ss_cold}
+
+test corner-empty {no corners is an error} -body {
+    sizer::worst_corner {}
+} -returnCodes error -result {worst_corner: no corners}
+
+# cross-check tolerance
+test agree-limit {a ratio of 2.1 fails in both orders, 1.9 passes} -body {
+    list [sizer::agree_within 2.1 1 2] [sizer::agree_within 1 2.1 2] [sizer::agree_within 1.9 1 2] [sizer::agree_within 1 1.9 2]
+} -result {0 0 1 1}
+
+# kit
+test kit-good {the installed kit reads, with its known MIM figures} -body {
+    set kitinfo [sizer::read_kit $pdk sky130A]
+    list [dict get $kitinfo capm_width] [dict get $kitinfo capm_space] [near [dict get $kitinfo ca_nom] 2e-15 0.001] \
+        [near [dict get $kitinfo mm_cmim] 4.7e-3 0.001]
+} -result {1.0 0.84 1 1}
+
+test kit-nokit {the made-up kit nokit fails with its name} -body {
+    run_sizing -pdk $pdk -kit nokit -out [file join $scratch nokit]
+} -match glob -result {1 *unknown kit nokit*}
+
+test kit-missing {a missing parameter file fails with its path} -body {
+    set copy [copy_kit missing]
+    file delete [file join $copy sky130A libs.tech combined continuous parameters_cap_high.spice]
+    run_sizing -pdk $copy -kit sky130A -out [file join $scratch missing out]
+} -match glob -result {1 *kit file missing: *continuous/parameters_cap_high.spice*}
+
+test kit-garbled {a damaged capacitance density fails with its file} -body {
+    set copy [copy_kit garbled]
+    damage [file join $copy sky130A libs.tech combined continuous parameters_cap_low.spice] \
+        "sw_cap_mim_ca = \{2e-15" "sw_cap_mim_ca = \{two"
+    run_sizing -pdk $copy -kit sky130A -out [file join $scratch garbled out]
+} -match glob -result {1 *cannot parse sw_cap_mim_ca in *parameters_cap_low.spice*}
+
+test kit-rule {a damaged capm.1 rule fails with its file} -body {
+    set copy [copy_kit rule]
+    damage [file join $copy sky130A libs.tech magic sky130A.tech] "width *mimcap 1000" "width *mimcap wide"
+    run_sizing -pdk $copy -kit sky130A -out [file join $scratch rule out]
+} -match glob -result {1 *cannot parse rule capm.1 in *sky130A.tech*}
+
+test kit-formula {a changed MIM formula fails} -body {
+    set copy [copy_kit formula]
+    damage [file join $copy sky130A libs.tech combined continuous models_capacitors.spice] \
+        "sw_mm_cmim/sqrt(wc*lc*mult)" "sw_mm_cmim/(wc*lc*mult)"
+    sizer::read_kit $copy sky130A
+} -returnCodes error -match glob -result {cannot parse the MIM capacitance formula in *models_capacitors.spice}
+
+test kit-mismatch {a damaged sw_mm_cmim fails} -body {
+    set copy [copy_kit mismatch]
+    damage [file join $copy sky130A libs.tech combined continuous models_global.spice] \
+        "sw_mm_cmim = 4.700e-03" "sw_mm_cmim = x"
+    sizer::read_kit $copy sky130A
+} -returnCodes error -match glob -result {cannot parse sw_mm_cmim in *models_global.spice}
+
+# simulation output
+test table-missing {a missing ngspice table fails} -body {
+    sizer::read_table [file join $scratch none.txt]
+} -returnCodes error -match glob -result {simulation output missing: *}
+
+test table-garbled {a garbled ngspice table fails} -body {
+    set path [file join $scratch garbled.txt]
+    sizer::write_file $path " v-sweep ron\n 0.0 100\n 0.01 1.0e+0x\n"
+    sizer::read_table $path
+} -returnCodes error -match glob -result {simulation output garbled in *}
+
+test log-errors {an ngspice error line is found} -body {
+    llength [sizer::log_errors "Circuit: x\nError: unknown subckt: foo\nreal 0.1\n"]
+} -result 1
+
+test deck-broken {a deck naming a model the kit lacks fails} -body {
+    set folder [file join $scratch broken]
+    file mkdir $folder
+    sizer::write_file [file join $folder broken.sp] "* broken\nx1 a 0 0 0 no_such_model w=1 l=1\nv1 a 0 1\n.op\n.end\n"
+    sizer::run_decks $folder broken.sp
+} -returnCodes error -match glob -result {ngspice failed on *broken.sp*}
+
+# square law against one sweep of the sized switch, at its worst point
+test square-law {the swept R_on at its worst point agrees with the square law within a factor of 2} -body {
+    source [file join $root sizing values.tcl]
+    set design [sizer::design_from_values sizing]
+    set corners [sizer::corners]
+    set folder [file join $scratch sweep]
+    sizer::prepare_folder $folder [sizer::read_kit $pdk sky130A] $corners
+    set sweep [dict get [sizer::run_ron $folder $corners $design test ss_cold] ss_cold]
+    lassign [dict get $sweep max] input resistance
+    set op [sizer::run_op $folder $corners ss_cold $design $input test 1]
+    set check [sizer::square_law_check $op $design [sizer::celsius $corners ss_cold]]
+    list [expr {$input > 0.8 && $input < 1.2}] [near [dict get $check simulated] $resistance 0.02] [dict get $check agrees]
+} -result {1 1 1}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
