@@ -143,6 +143,7 @@ proc sizer::write_values {path results} {
         th_clamp_l [dict get $design clamp_l] \
         th_clamp_fingers 1 \
         th_inv sky130_fd_sc_hd__[dict get $results clock chosen] \
+        th_delay sky130_fd_sc_hd__clkdlybuf4s50_1 \
         unit_nom_ff [format %.3f [expr {[dict get $capacitance nom unit] * 1e15}]] \
         unit_high_ff [format %.3f [expr {[dict get $capacitance high unit] * 1e15}]] \
         unit_low_ff [format %.3f [expr {[dict get $capacitance low unit] * 1e15}]] \

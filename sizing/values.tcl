@@ -21,6 +21,7 @@ set sizing(th_clamp_w) 0.53
 set sizing(th_clamp_l) 0.15
 set sizing(th_clamp_fingers) 1
 set sizing(th_inv) sky130_fd_sc_hd__inv_6
+set sizing(th_delay) sky130_fd_sc_hd__clkdlybuf4s50_1
 set sizing(unit_nom_ff) 4.205
 set sizing(unit_high_ff) 5.323
 set sizing(unit_low_ff) 3.268

@@ -48,7 +48,7 @@ step() {
 }
 
 suite sizing tclsh tests/sizing.test
-suite primitives $magic_batch tests/primitives.test
+suite primitives sh -c "$magic_batch < tests/primitives.test"
 step adc make adc
 suite cellsizes tclsh tests/cellsizes.test
 step lock signoff lock

@@ -1,0 +1,17 @@
+set sizing(th_n_dev) nfet_01v8_lvt
+set sizing(th_p_dev) pfet_01v8_lvt
+set sizing(th_fingers) 2
+set sizing(th_s1_n_w) 2
+set sizing(th_s1_n_l) 0.15
+set sizing(th_s1_p_w) 4
+set sizing(th_s1_p_l) 0.35
+set sizing(th_s2_n_w) 2
+set sizing(th_s2_n_l) 0.15
+set sizing(th_s2_p_w) 4
+set sizing(th_s2_p_l) 0.35
+set sizing(th_clamp_dev) nfet_01v8
+set sizing(th_clamp_w) 0.42
+set sizing(th_clamp_l) 0.15
+set sizing(th_inv) sky130_fd_sc_hd__inv_2
+set sizing(th_dummy_n_w) 1
+set sizing(th_dummy_n_l) 0.15

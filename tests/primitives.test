@@ -1,0 +1,311 @@
+# Magic opens a command-line argument that does not end in .tcl as a cell, so this file is fed on stdin,
+# from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc < tests/primitives.test
+
+# tcltest reads ::argv, which holds Magic's own options here
+set ::argv {}
+package require tcltest
+namespace import ::tcltest::test
+
+if {[catch {
+    if {![file exists sinter.tcl]} {
+        error "run from the project root, where sinter.tcl is"
+    }
+    source sinter.tcl
+    drc off
+} problem]} {
+    puts "primitives.test cannot start: $problem"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+
+proc cells {} {
+    return [lsort [cellname list allcells]]
+}
+
+# The error message of script, which must fail and leave the session's cells as they were.
+proc refused {script} {
+    set before [cells]
+    if {![catch {uplevel 1 $script} message]} {
+        return "accepted: $message"
+    }
+    if {[cells] ne $before} {
+        return "left cells behind: [lmap cell [cells] {expr {$cell in $before ? [continue] : $cell}}]"
+    }
+    return $message
+}
+
+# tgate: the example call, and the same cell for the same arguments
+
+test tgate-example {the example call draws a cell} -body {
+    sinter::tgate -dummy half -w 1
+} -result tg_n1x0p15_p2x0p15_f1_half
+
+test tgate-same {the same arguments, written otherwise, give the same cell and draw nothing} -body {
+    set before [cells]
+    set again [sinter::tgate -w 1.0 -dummy half -l 0.15 -pw 2 -dev svt -fingers 1]
+    list $again [expr {[cells] eq $before}]
+} -result {tg_n1x0p15_p2x0p15_f1_half 1}
+
+test tgate-pins {the cell has its ports} -body {
+    lsort [dict keys [sinter::pins [sinter::tgate -dummy half -w 1]]]
+} -result {a b clk clkb vdd vss}
+
+test tgate-other {other arguments give another cell} -body {
+    sinter::tgate -dummy none -w 1
+} -result tg_n1x0p15_p2x0p15_f1_none
+
+# tgate: wrong arguments
+
+test tgate-dummy-unknown {an unknown dummy mode} -body {
+    refused {sinter::tgate -dummy full -w 1}
+} -result {sinter::tgate: unknown -dummy 'full'; accepted values: half, none}
+
+test tgate-dummy-missing {no dummy mode} -body {
+    refused {sinter::tgate -w 1}
+} -result {sinter::tgate: missing -dummy; accepted values: half, none}
+
+test tgate-width-missing {no width} -body {
+    refused {sinter::tgate -dummy none}
+} -result {sinter::tgate: missing -w (NMOS width in um)}
+
+test tgate-dev-unknown {an unknown device class} -body {
+    refused {sinter::tgate -dummy none -w 1 -dev hvt}
+} -result {sinter::tgate: unknown -dev 'hvt'; accepted values: svt, lvt}
+
+test tgate-ndev-nokit {a device that no kit here has} -body {
+    refused {sinter::tgate -dummy none -w 1 -ndev nokit_nfet}
+} -result {sinter::tgate: unknown -ndev 'nokit_nfet'; accepted values: nfet_01v8, nfet_01v8_lvt}
+
+test tgate-pdev-nokit {a PMOS name with the kit prefix but no such device} -body {
+    refused {sinter::tgate -dummy none -w 1 -pdev sky130_fd_pr__nokit_pfet}
+} -result {sinter::tgate: unknown -pdev 'nokit_pfet'; accepted values: pfet_01v8, pfet_01v8_lvt}
+
+test tgate-ndev-pmos {an NMOS option naming a PMOS} -body {
+    refused {sinter::tgate -dummy none -w 1 -ndev pfet_01v8}
+} -result {sinter::tgate: unknown -ndev 'pfet_01v8'; accepted values: nfet_01v8, nfet_01v8_lvt}
+
+test tgate-prefixed {the kit's full device names are taken} -body {
+    sinter::tgate -dummy none -w 1 -ndev sky130_fd_pr__nfet_01v8_lvt -pdev sky130_fd_pr__pfet_01v8_lvt
+} -result tg_nlvt1x0p15_plvt2x0p35_f1_none
+
+test tgate-width-under {a width just under the kit minimum} -body {
+    refused {sinter::tgate -dummy none -w 0.41}
+} -result {sinter::tgate: -w 0.41 is under the kit minimum of 0.42 um}
+
+test tgate-width-least {the kit minimum width itself} -body {
+    sinter::tgate -dummy none -w 0.42
+} -result tg_n0p42x0p15_p0p84x0p15_f1_none
+
+test tgate-width-text {a width that is no number} -body {
+    refused {sinter::tgate -dummy none -w wide}
+} -result {sinter::tgate: -w must be a length in um, got 'wide'}
+
+test tgate-width-grid {a width off the 0.01 um grid} -body {
+    refused {sinter::tgate -dummy none -w 1.005}
+} -result {sinter::tgate: -w 1.005 is not a multiple of 0.01 um}
+
+test tgate-length-under {an NMOS length just under the kit minimum} -body {
+    refused {sinter::tgate -dummy none -w 1 -l 0.14}
+} -result {sinter::tgate: -l 0.14 is under the kit minimum of 0.15 um}
+
+test tgate-lvt-length-under {a low-threshold PMOS just under its longer minimum} -body {
+    refused {sinter::tgate -dummy none -w 1 -dev lvt -pl 0.34}
+} -result {sinter::tgate: -pl 0.34 is under the kit minimum of 0.35 um}
+
+test tgate-lvt-length-least {a low-threshold PMOS at its minimum} -body {
+    sinter::tgate -dummy none -w 1 -dev lvt -pl 0.35
+} -result tg_nlvt1x0p15_plvt2x0p35_f1_none
+
+test tgate-svt-length-short {a standard PMOS may be shorter than a low-threshold one} -body {
+    sinter::tgate -dummy none -w 1 -dev svt -pl 0.15
+} -result tg_n1x0p15_p2x0p15_f1_none
+
+test tgate-pwidth-under {a PMOS width under the kit minimum} -body {
+    refused {sinter::tgate -dummy none -w 1 -pw 0.4}
+} -result {sinter::tgate: -pw 0.4 is under the kit minimum of 0.42 um}
+
+test tgate-dummy-narrow {a dummy finger under the kit minimum} -body {
+    refused {sinter::tgate -dummy half -w 0.82}
+} -result {sinter::tgate: -w 0.82 in 1 -fingers gives dummy fingers of 0.41 um, under the least of 0.42 um; use fewer -fingers or a larger -w}
+
+test tgate-dummy-least {a dummy finger at the kit minimum} -body {
+    sinter::tgate -dummy half -w 0.84
+} -result tg_n0p84x0p15_p1p68x0p15_f1_half
+
+test tgate-fingers-zero {no fingers} -body {
+    refused {sinter::tgate -dummy none -w 1 -fingers 0}
+} -result {sinter::tgate: -fingers must be a whole number from 1 to 64, got '0'}
+
+test tgate-fingers-fraction {a fraction of a finger} -body {
+    refused {sinter::tgate -dummy none -w 1 -fingers 1.5}
+} -result {sinter::tgate: -fingers must be a whole number from 1 to 64, got '1.5'}
+
+test tgate-fingers-many {one finger past the most} -body {
+    refused {sinter::tgate -dummy none -w 64 -fingers 65}
+} -result {sinter::tgate: -fingers must be a whole number from 1 to 64, got '65'}
+
+test tgate-fingers-narrow {fingers too narrow for both buses} -body {
+    refused {sinter::tgate -dummy none -w 1.42 -fingers 2}
+} -result {sinter::tgate: -w 1.42 in 2 -fingers gives fingers of 0.71 um, under the least of 0.72 um; use fewer -fingers or a larger -w}
+
+test tgate-fingers-least {fingers just wide enough for both buses} -body {
+    sinter::tgate -dummy none -w 1.44 -fingers 2
+} -result tg_n1p44x0p15_p2p88x0p15_f2_none
+
+test tgate-fingers-grid {fingers off the 0.01 um grid} -body {
+    refused {sinter::tgate -dummy none -w 2 -fingers 3}
+} -result {sinter::tgate: -w 2 in 3 -fingers gives fingers of 0.666667 um, not a multiple of 0.01 um}
+
+test tgate-option-unknown {an unknown option} -body {
+    refused {sinter::tgate -dummy none -width 1}
+} -result {sinter::tgate: unknown option '-width'; accepted options: -dummy, -w, -l, -pw, -pl, -dev, -ndev, -pdev, -fingers}
+
+test tgate-option-odd {an option without its value} -body {
+    refused {sinter::tgate -dummy none -w}
+} -result {sinter::tgate: options come in pairs (option value), got '-dummy none -w'}
+
+# ring
+
+test ring-example {a p ring around the example tgate} -body {
+    sinter::ring -type p -around [sinter::tgate -dummy half -w 1]
+} -result ring_p_tg_n1x0p15_p2x0p15_f1_half
+
+test ring-same {the same ring again draws nothing} -body {
+    set before [cells]
+    set again [sinter::ring -around tg_n1x0p15_p2x0p15_f1_half -type p]
+    list $again [expr {[cells] eq $before}]
+} -result {ring_p_tg_n1x0p15_p2x0p15_f1_half 1}
+
+test ring-pins {the ring adds vss on its metal1, below the enclosed cell} -body {
+    lassign [lindex [dict get [sinter::pins ring_p_tg_n1x0p15_p2x0p15_f1_half] vss] end] layer x1 y1 x2 y2
+    list $layer [expr {$y2 < 0}]
+} -result {m1 1}
+
+test ring-around-missing {no cell to enclose} -body {
+    refused {sinter::ring -type p}
+} -result {sinter::ring: missing -around (the cell to enclose)}
+
+test ring-around-absent {a cell that does not exist} -body {
+    refused {sinter::ring -type p -around nokit_cell}
+} -result {sinter::ring: -around names no cell of this session: 'nokit_cell'}
+
+test ring-type-unknown {an unknown ring type} -body {
+    refused {sinter::ring -type q -around tg_n1x0p15_p2x0p15_f1_half}
+} -result {sinter::ring: unknown -type 'q'; accepted values: p, n}
+
+test ring-type-missing {no ring type} -body {
+    refused {sinter::ring -around tg_n1x0p15_p2x0p15_f1_half}
+} -result {sinter::ring: missing -type; accepted values: p, n}
+
+test ring-n-around-nmos {an n ring cannot enclose NMOS in the substrate} -body {
+    refused {sinter::ring -type n -around tg_n1x0p15_p2x0p15_f1_half}
+} -result {sinter::ring: -type n cannot enclose tg_n1x0p15_p2x0p15_f1_half, which holds NMOS devices in the substrate; accepted for it: -type p}
+
+test ring-n-around-pmos {an n ring encloses a PMOS alone} -body {
+    sinter::ring -type n -around [sinter::device pfet_01v8 1 0.15 1]
+} -result ring_n_dev_p_w1_l0p15_f1
+
+test ring-p-around-pmos {a p ring encloses a PMOS alone too} -body {
+    sinter::ring -type p -around dev_p_w1_l0p15_f1
+} -result ring_p_dev_p_w1_l0p15_f1
+
+test ring-option-unknown {an unknown option} -body {
+    refused {sinter::ring -type p -around tg_n1x0p15_p2x0p15_f1_half -gap 1}
+} -result {sinter::ring: unknown option '-gap'; accepted options: -type, -around}
+
+# cleanup after a failure part way through drawing
+
+test cleanup-tgate {a failure while drawing leaves no cell behind} -setup {
+    rename ::sinter::tapstrip ::sinter::tapstrip_kept
+    proc ::sinter::tapstrip {args} {
+        error "tap strip refused"
+    }
+} -body {
+    list [refused {sinter::tgate -dummy half -w 3 -fingers 2}] [sinter::exists tg_n3x0p15_p6x0p15_f2_half] \
+        [sinter::exists dev_n_w1p5_l0p15_f2]
+} -cleanup {
+    rename ::sinter::tapstrip {}
+    rename ::sinter::tapstrip_kept ::sinter::tapstrip
+} -result {{tap strip refused} 0 0}
+
+test cleanup-retry {the same call succeeds once the failure is gone} -body {
+    sinter::tgate -dummy half -w 3 -fingers 2
+} -result tg_n3x0p15_p6x0p15_f2_half
+
+test cleanup-ring {a ring that fails while drawing leaves the enclosed cell alone} -setup {
+    rename ::sinter::ringpaint ::sinter::ringpaint_kept
+    proc ::sinter::ringpaint {args} {
+        error "ring refused"
+    }
+} -body {
+    list [refused {sinter::ring -type p -around tg_n3x0p15_p6x0p15_f2_half}] [sinter::exists tg_n3x0p15_p6x0p15_f2_half]
+} -cleanup {
+    rename ::sinter::ringpaint {}
+    rename ::sinter::ringpaint_kept ::sinter::ringpaint
+} -result {{ring refused} 1}
+
+# blocks
+
+test block-unknown {an unknown block} -body {
+    refused {sinter::block nokit_block}
+} -result {sinter::block: unknown block 'nokit_block'; accepted values: th, th_nodummy}
+
+test block-sizing-absent {a sizing file that is not there} -body {
+    refused {sinter::block th -sizing tests/cases/absent.tcl}
+} -result {sinter::block: -sizing: cannot read 'tests/cases/absent.tcl'}
+
+test block-sizing-garbled {a sizing file that does not run} -body {
+    string match {sinter::block: -sizing: tests/cases/sizing_garbled.tcl does not run: *} \
+        [refused {sinter::block th -sizing tests/cases/sizing_garbled.tcl}]
+} -result 1
+
+test block-sizing-lacking {a sizing file without the inverter} -body {
+    refused {sinter::block th -sizing tests/cases/sizing_lacks_inverter.tcl}
+} -result {sinter::block: tests/cases/sizing_lacks_inverter.tcl lacks sizing(th_inv)}
+
+test block-dummy-not-half {a dummy that the tgate cannot draw} -body {
+    refused {sinter::block th -sizing tests/cases/sizing_dummy_not_half.tcl}
+} -result {sinter::block: sizing(th_dummy_n_w) is 1.2, but the dummy is drawn at 1.0}
+
+test block-small {another sizing, with a narrow clamp and another inverter} -body {
+    set cell [sinter::block th -sizing tests/cases/sizing_small.tcl]
+    list $cell [lsort [dict keys [sinter::pins $cell]]]
+} -result {th {topx topy trk vdd vinn vinp vss}}
+
+test block-other-sizes {the block cannot be drawn again from other sizes} -body {
+    refused {sinter::block th}
+} -result {sinter::block: the cell th exists already, drawn from other sizes}
+
+test block-same {the same sizes give the same cell} -body {
+    set before [cells]
+    list [sinter::block th -sizing tests/cases/sizing_small.tcl] [expr {[cells] eq $before}]
+} -result {th 1}
+
+test block-nodummy {the block without dummies, from the project's sizing} -body {
+    sinter::block th_nodummy
+} -result th_nodummy
+
+# helpers that pick the least or nearest
+
+test pick-first {the first label by x, whatever the order given} -body {
+    list [sinter::pick {A {{50 10} {20 30}}} A] [sinter::pick {A {{20 30} {50 10}}} A]
+} -result {{20 30} {20 30}}
+
+test pick-nearest {the label nearest a height, whatever the order given} -body {
+    list [sinter::pick {Y {{90 10} {90 40}}} Y 35] [sinter::pick {Y {{90 40} {90 10}}} Y 35]
+} -result {{90 40} {90 40}}
+
+test pick-missing {a pin without labels} -body {
+    refused {sinter::pick {A {{20 30}}} Y}
+} -result {sinter: the standard cell has no label for its pin Y}
+
+test fingerroom {the larger of the kit minimum and the bus room, in both cases} -body {
+    list [sinter::fingerroom nfet_01v8 1] [sinter::fingerroom nfet_01v8 2]
+} -result {0.42 0.72}
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+::tcltest::cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]
