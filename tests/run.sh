@@ -30,6 +30,29 @@ suite() {
     fi
 }
 
+# pytest's summary line, "N failed, N passed" in any order
+pysuite() {
+    name=$1
+    shift
+    echo "== $name"
+    "$@" >build/tests/$name.out 2>&1 </dev/null
+    status=$?
+    cat build/tests/$name.out
+    summary=$(grep -E '^=+ .*(passed|failed|error).* in [0-9.]+s' build/tests/$name.out | tail -n 1)
+    ok=$(echo "$summary" | grep -oE '[0-9]+ passed' | grep -oE '[0-9]+')
+    bad=0
+    for count in $(echo "$summary" | grep -oE '[0-9]+ (failed|errors?)' | grep -oE '^[0-9]+'); do
+        bad=$((bad + count))
+    done
+    if [ -z "$summary" ] || { [ "$status" -ne 0 ] && [ "$bad" -eq 0 ]; }; then
+        echo "$name: no summary line or exit $status"
+        failed=$((failed + 1))
+        return
+    fi
+    passed=$((passed + ${ok:-0}))
+    failed=$((failed + bad))
+}
+
 # a step passes on exit 0; a signoff run also needs a PASS or OPEN verdict
 step() {
     name=$1
@@ -48,6 +71,7 @@ step() {
 }
 
 suite sizing tclsh tests/sizing.test
+pysuite pytest python3 -m pytest -p no:cacheprovider tests
 suite primitives sh -c "$magic_batch < tests/primitives.test"
 step adc make adc
 suite cellsizes tclsh tests/cellsizes.test
