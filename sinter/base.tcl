@@ -128,9 +128,10 @@ proc sinter::start {cell} {
     box values 0 0 0 0
 }
 
-proc sinter::place {cell x y} {
+# The cell's origin goes to (x, y); orientation v turns it upside down about that point.
+proc sinter::place {cell x y {orientation ""}} {
     box values $x $y $x $y
-    return [getcell $cell child 0 0]
+    return [getcell $cell {*}$orientation child 0 0]
 }
 
 proc sinter::bbox {cell} {

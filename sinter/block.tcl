@@ -1,6 +1,8 @@
 namespace eval sinter {
     variable blocks {th th_nodummy}
     variable tapcell sky130_fd_sc_hd__tapvpwrvgnd_1
+    # the kit's flow places tap cells 13 um apart, and no run of clock cells between two taps is longer
+    variable tapspan 13.0
     # drawn($block) holds the sizes it was drawn from
     variable drawn
     array set drawn {}
@@ -38,7 +40,7 @@ proc sinter::sizes {call path} {
         error "$call: $path sets no array sizing"
     }
     set needed {th_n_dev th_p_dev th_fingers th_s1_n_w th_s1_n_l th_s1_p_w th_s1_p_l th_s2_n_w th_s2_n_l
-        th_s2_p_w th_s2_p_l th_clamp_dev th_clamp_w th_clamp_l th_inv}
+        th_s2_p_w th_s2_p_l th_clamp_dev th_clamp_w th_clamp_l th_inv th_delay}
     foreach key $needed {
         if {![info exists sizing($key)]} {
             error "$call: $path lacks sizing($key)"
@@ -99,6 +101,144 @@ proc sinter::pick {labels pin {near ""}} {
     return [lindex $places 0]
 }
 
+# Input and output pin of a kit cell, each as {x y} about its origin; the output is taken at the
+# input's height where it can be.
+proc sinter::ends {kitcell output} {
+    set labels [dict get $kitcell labels]
+    set in [pick $labels A]
+    return [list $in [pick $labels $output [lindex $in 1]]]
+}
+
+# Metal3 columns as a flat list of net and x: two of them must lie on one line or a column
+# pitch apart, whatever their nets, so that neither the metal3 nor its vias come too close.
+proc sinter::apart {columns pitch} {
+    foreach {net x} $columns {
+        foreach {other y} $columns {
+            if {$x != $y && abs($x - $y) < $pitch} {
+                return 0
+            }
+            if {$x == $y && $net ne $other} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# Gap lists for a row of count cells: one to three taps in front of the first, up to three between cells.
+proc sinter::gapsets {count} {
+    set sets {1 2 3}
+    for {set index 1} {$index < $count} {incr index} {
+        set sets [concat {*}[lmap set $sets {lmap gap {0 1 2 3} {linsert $set end $gap}}]]
+    }
+    return $sets
+}
+
+# The clock cells in two rows on a shared ground rail: the S2 chain (A, B) on top, the S1 chain
+# (delay buffer, D, E) below, and the clamp's inverter C at the end of either. Taps go at both ends
+# of a row and between cells wherever two columns up to the tracks would come too close. The
+# narrowest arrangement wins, then the one with fewest taps. The result holds the cells of each row
+# (top, bottom) as kind and x about the rows' left end, the links within rows, the pins that rise
+# on columns, the x of the trk, vdd and vss columns, and the width.
+proc sinter::clockrows {inverter delay tap} {
+    variable tapspan
+    set span [u $tapspan]
+    set step [dict get $tap width]
+    # metal3 columns are 0.4 um wide and 0.3 um apart
+    set pitch [u 0.7]
+    set inlet [expr {-[u 0.55]}]
+    lassign [ends $inverter Y] in out
+    set offsets [dict create in [lindex $in 0] out [lindex $out 0]]
+    set drivers {B A D Dly E D C E}
+    set outputs {A trkb B trkd C clampg D s1b E s1}
+
+    set best ""
+    foreach layout {{{A B C} {Dly D E}} {{A B} {Dly D E C}}} {
+        # links and columns follow from the order in each row
+        set links {}
+        set rising {}
+        foreach order $layout {
+            foreach kind $order previous [concat {{}} [lrange $order 0 end-1]] {
+                if {[dict exists $drivers $kind] && [dict get $drivers $kind] eq $previous} {
+                    lappend links $previous $kind
+                } elseif {$kind eq "C"} {
+                    lappend rising C in s1
+                }
+                if {[dict exists $outputs $kind]} {
+                    lappend rising $kind out [dict get $outputs $kind]
+                }
+            }
+        }
+
+        set rows {}
+        foreach order $layout {
+            set options {}
+            foreach gaps [gapsets [llength $order]] {
+                set x 0
+                set cells {}
+                set taps {}
+                set longest 0
+                foreach kind $order count $gaps {
+                    for {set index 0} {$index < $count} {incr index} {
+                        lappend cells tap $x
+                        lappend taps [expr {$x + $step / 2}]
+                        incr x $step
+                        set run $x
+                    }
+                    lappend cells $kind $x
+                    set at($kind) $x
+                    incr x [dict get [expr {$kind eq "Dly" ? $delay : $inverter}] width]
+                    set longest [expr {max($longest, $x - $run)}]
+                }
+                if {$longest > $span} {
+                    continue
+                }
+                lappend cells tap $x
+                lappend taps [expr {$x + $step / 2}]
+                incr x $step
+                set taken {}
+                foreach {kind side net} $rising {
+                    if {$kind in $order} {
+                        lappend taken $net [expr {$at($kind) + [dict get $offsets $side]}]
+                    }
+                }
+                lappend options [dict create width $x cells $cells taps $taps columns $taken added [expr {[llength $taps] - 2}]]
+            }
+            lappend rows $options
+        }
+
+        foreach top [lindex $rows 0] {
+            foreach bottom [lindex $rows 1] {
+                set width [expr {max([dict get $top width], [dict get $bottom width])}]
+                set added [expr {[dict get $top added] + [dict get $bottom added]}]
+                if {$best ne "" && ($width > [dict get $best width] || ($width == [dict get $best width] && $added >= [dict get $best added]))} {
+                    continue
+                }
+                # trk comes in left of the rows, vdd goes up from their first taps
+                set taken [concat trk $inlet vdd [expr {$step / 2}] [dict get $top columns] [dict get $bottom columns]]
+                if {![apart $taken $pitch]} {
+                    continue
+                }
+                set vss ""
+                foreach x [lsort -integer -unique [concat [dict get $top taps] [dict get $bottom taps]]] {
+                    if {[apart [concat $taken vss $x] $pitch]} {
+                        set vss $x
+                        break
+                    }
+                }
+                if {$vss ne ""} {
+                    set best [dict create width $width added $added top [dict get $top cells] bottom [dict get $bottom cells] \
+                        links $links rising $rising trk $inlet vdd [expr {$step / 2}] vss $vss]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "sinter::block: the clock cells fit in no arrangement that keeps their metal3 columns apart"
+    }
+    return $best
+}
+
 # A contact from a standard cell's locali pin up to metal3.
 proc sinter::pinstack {x y} {
     via mcon $x $y
@@ -112,6 +252,9 @@ proc sinter::trackhold {cell values dummy} {
 
     if {![regexp {^sky130_fd_sc_hd__(clk)?inv_\d+$} $th_inv]} {
         error "$call: sizing(th_inv) '$th_inv' is no sky130_fd_sc_hd inverter"
+    }
+    if {![regexp {^sky130_fd_sc_hd__(clkdlybuf4s\d+|dlygate4sd\d+|dlymetal6s\d+s)_\d+$} $th_delay]} {
+        error "$call: sizing(th_delay) '$th_delay' is no sky130_fd_sc_hd delay buffer"
     }
     # the tgate draws its dummy at half the width of S2 and at its length
     foreach type {n p} {
@@ -129,18 +272,20 @@ proc sinter::trackhold {cell values dummy} {
     set second [tgate -dummy [expr {$dummy ? "half" : "none"}] -w $th_s2_n_w -l $th_s2_n_l -pw $th_s2_p_w -pl $th_s2_p_l {*}$common]
     set clamp [nswitch $th_clamp_dev $th_clamp_w $th_clamp_l $th_clamp_fingers]
     set inverter [kitcell $th_inv]
+    set delay [kitcell $th_delay]
     set tap [kitcell $tapcell]
+    set rows [clockrows $inverter $delay $tap]
 
     start $cell
     set gap [u 1.5]
     set column [u 0.4]
 
-    # placement: each side's switches and clamp, and the clock inverters between the sides
+    # placement: each side's switches and clamp, and the clock cells between the sides
     set height 0
     foreach part [list $first $second $clamp] {
         set height [expr {max($height, [lindex [bbox $part] 3])}]
     }
-    set rowwidth [expr {4 * [dict get $tap width] + 3 * [dict get $inverter width]}]
+    set rowwidth [expr {[dict get $rows width] + [dict get $tap width]}]
     set x 0
     set columns {}
     set straps {}
@@ -148,7 +293,7 @@ proc sinter::trackhold {cell values dummy} {
         foreach part [list $first $second $clamp] role {first second clamp} {
             place $part $x 0
             set nets [dict get {
-                first {a input b mid clk trkd clkb trkb vdd vdd}
+                first {a input b mid clk s1 clkb s1b vdd vdd}
                 second {a mid b output clk trkd clkb trkb vdd vdd}
                 clamp {d mid s vss g clampg}
             } $role]
@@ -170,57 +315,74 @@ proc sinter::trackhold {cell values dummy} {
         }
     }
 
-    # clock inverters, tapped at both ends: tap, three inverters, two taps
+    # clock rows on a shared ground rail, the lower one upside down
     set rowy [expr {$height - [u 3.0]}]
-    set x $rowx
-    set chain {}
-    foreach kind {tap inverter inverter inverter tap tap} {
-        set name [expr {$kind eq "tap" ? $tapcell : $th_inv}]
-        place $name $x $rowy
-        if {$kind eq "inverter"} {
-            lappend chain $x
-        }
-        set x [expr {$x + [dict get [set $kind] width]}]
-    }
-    set labels [dict get $inverter labels]
-    lassign [pick $labels A] ax ay
-    lassign [pick $labels Y $ay] yx yy
-    set nets {trk trkb trkd clampg}
-    foreach start $chain net [lrange $nets 0 2] next [lrange $nets 1 3] {
-        if {$net eq "trk"} {
-            # the input leaves to the left of the row, clear of the output's column
-            set inx [expr {$start + $ax}]
-            set iny [expr {$rowy + $ay}]
-            set outside [expr {$rowx - [u 0.55]}]
-            via mcon $inx $iny
-            wire m1 [u 0.23] $outside $iny $inx $iny
-            stack m1 m3 $outside $iny
-            lappend columns trk $outside $iny
-        }
-        set outx [expr {$start + $yx}]
-        set outy [expr {$rowy + $yy}]
-        pinstack $outx $outy
-        lappend columns $next $outx $outy
-        set nextx [expr {$start + [dict get $inverter width] + $ax}]
-        if {$start != [lindex $chain end]} {
-            via mcon $nextx [expr {$rowy + $ay}]
-            set link [u 0.23]
-            wire m1 $link $outx $outy $nextx $outy
-            if {$yy != $ay} {
-                wire m1 $link $nextx $outy $nextx [expr {$rowy + $ay}]
+    set rowheight [dict get $tap height]
+    set terminals [dict create inverter [ends $inverter Y] delay [ends $delay X]]
+    foreach row {top bottom} orientation {"" v} sign {1 -1} {
+        foreach {kind x} [dict get $rows $row] {
+            set model [dict get {tap tap Dly delay A inverter B inverter C inverter D inverter E inverter} $kind]
+            place [dict get [list tap $tapcell delay $th_delay inverter $th_inv] $model] [expr {$rowx + $x}] $rowy $orientation
+            if {$model eq "tap"} {
+                continue
+            }
+            foreach side {in out} place [dict get $terminals $model] {
+                lassign $place px py
+                set pin($kind,$side) [list [expr {$rowx + $x + $px}] [expr {$rowy + $sign * $py}]]
             }
         }
     }
-    set power [expr {$x - [dict get $tap width] / 2}]
-    stack m1 m3 $power [expr {$rowy + [dict get $inverter height]}]
-    lappend columns vdd $power [expr {$rowy + [dict get $inverter height]}]
+    set link [u 0.23]
 
-    # channel: one metal4 track for each net that joins columns, metal3 columns up to it
+    # trk reaches the first cell of each row from a column left of the rows
+    set outside [expr {$rowx + [dict get $rows trk]}]
+    foreach kind {A Dly} {
+        lassign $pin($kind,in) inx iny
+        via mcon $inx $iny
+        wire m1 $link $outside $iny $inx $iny
+    }
+    set upper [lindex $pin(A,in) 1]
+    wire m1 $link $outside [lindex $pin(Dly,in) 1] $outside $upper
+    stack m1 m3 $outside $upper
+    lappend columns trk $outside $upper
+
+    # links within a row, then every clock line up on its own column
+    foreach {from to} [dict get $rows links] {
+        lassign $pin($from,out) outx outy
+        lassign $pin($to,in) inx iny
+        via mcon $outx $outy
+        via mcon $inx $iny
+        wire m1 $link $outx $outy $inx $outy
+        if {$outy != $iny} {
+            wire m1 $link $inx $outy $inx $iny
+        }
+    }
+    foreach {kind side net} [dict get $rows rising] {
+        lassign $pin($kind,$side) px py
+        pinstack $px $py
+        lappend columns $net $px $py
+    }
+
+    # supplies: vdd from both outer rails, vss from the shared rail
+    set vddx [expr {$rowx + [dict get $rows vdd]}]
+    foreach py [list [expr {$rowy + $rowheight}] [expr {$rowy - $rowheight}]] {
+        stack m1 m3 $vddx $py
+    }
+    lappend columns vdd $vddx [expr {$rowy - $rowheight}]
+    set vssx [expr {$rowx + [dict get $rows vss]}]
+    stack m1 m3 $vssx $rowy
+    lappend columns vss $vssx $rowy
+
+    # channel: one metal4 track for each net that joins columns, metal3 columns up to it;
+    # the two inner nodes stay on their own sides and share a level
     set pitch [u 0.8]
-    set tracks {vss vdd midx midy trkb trkd clampg}
+    set levels {vss vdd {midx midy} trkb trkd s1b s1 clampg}
+    set tracks [concat {*}$levels]
     set level [expr {$height + [u 0.9]}]
-    foreach net $tracks {
-        set y($net) $level
+    foreach nets $levels {
+        foreach net $nets {
+            set y($net) $level
+        }
         set level [expr {$level + $pitch}]
     }
     foreach {net cx cy} $columns {
@@ -235,15 +397,13 @@ proc sinter::trackhold {cell values dummy} {
         rect m3 [expr {$cx - $column / 2}] [expr {$cy - [u 0.2]}] [expr {$cx + $column / 2}] $end
     }
 
-    # guard ring, tied to vss by the tap straps, the inverters' ground rail and the vss track
+    # guard ring, tied to vss by the tap straps and the vss track
     set ring [ringpaint p {*}[bbox $cell]]
     set bottom [dict get $ring bottom]
     set strap [u 0.5]
     foreach {sx sy} $straps {
         rect m1 [expr {$sx - $strap / 2}] $bottom [expr {$sx + $strap / 2}] $sy
     }
-    set middle [expr {$rowx + $rowwidth / 2}]
-    rect m1 [expr {$middle - $strap}] $bottom [expr {$middle + $strap}] $rowy
     set reach(vss) [concat $reach(vss) [dict get $ring left] [dict get $ring right]]
     foreach side {left right} {
         set sx [dict get $ring $side]

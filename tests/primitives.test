@@ -13,6 +13,20 @@ if {[catch {
     }
     source sinter.tcl
     drc off
+
+    # the sizing cases from before the delay buffer, with one added
+    file mkdir build/tests
+    foreach {name case delay} {
+        small sizing_small.tcl sky130_fd_sc_hd__clkdlybuf4s25_1
+        dummy_not_half sizing_dummy_not_half.tcl sky130_fd_sc_hd__clkdlybuf4s50_1
+        delay_inverter sizing_small.tcl sky130_fd_sc_hd__inv_2
+        delay_nokit sizing_small.tcl nokit_clkdlybuf4s50_1
+    } {
+        set channel [open build/tests/sizing_$name.tcl w]
+        puts $channel [list source [file normalize tests/cases/$case]]
+        puts $channel [list set sizing(th_delay) $delay]
+        close $channel
+    }
 } problem]} {
     puts "primitives.test cannot start: $problem"
     puts "0 passed, 1 failed"
@@ -264,12 +278,24 @@ test block-sizing-lacking {a sizing file without the inverter} -body {
     refused {sinter::block th -sizing tests/cases/sizing_lacks_inverter.tcl}
 } -result {sinter::block: tests/cases/sizing_lacks_inverter.tcl lacks sizing(th_inv)}
 
+test block-sizing-no-delay {a sizing file without the delay buffer} -body {
+    refused {sinter::block th -sizing tests/cases/sizing_small.tcl}
+} -result {sinter::block: tests/cases/sizing_small.tcl lacks sizing(th_delay)}
+
+test block-delay-inverter {an inverter named as the delay buffer} -body {
+    refused {sinter::block th -sizing build/tests/sizing_delay_inverter.tcl}
+} -result {sinter::block: sizing(th_delay) 'sky130_fd_sc_hd__inv_2' is no sky130_fd_sc_hd delay buffer}
+
+test block-delay-nokit {a delay buffer from no kit here} -body {
+    refused {sinter::block th -sizing build/tests/sizing_delay_nokit.tcl}
+} -result {sinter::block: sizing(th_delay) 'nokit_clkdlybuf4s50_1' is no sky130_fd_sc_hd delay buffer}
+
 test block-dummy-not-half {a dummy that the tgate cannot draw} -body {
-    refused {sinter::block th -sizing tests/cases/sizing_dummy_not_half.tcl}
+    refused {sinter::block th -sizing build/tests/sizing_dummy_not_half.tcl}
 } -result {sinter::block: sizing(th_dummy_n_w) is 1.2, but the dummy is drawn at 1.0}
 
-test block-small {another sizing, with a narrow clamp and another inverter} -body {
-    set cell [sinter::block th -sizing tests/cases/sizing_small.tcl]
+test block-small {another sizing, with a narrow clamp, another inverter and another delay buffer} -body {
+    set cell [sinter::block th -sizing build/tests/sizing_small.tcl]
     list $cell [lsort [dict keys [sinter::pins $cell]]]
 } -result {th {topx topy trk vdd vinn vinp vss}}
 
@@ -279,12 +305,189 @@ test block-other-sizes {the block cannot be drawn again from other sizes} -body 
 
 test block-same {the same sizes give the same cell} -body {
     set before [cells]
-    list [sinter::block th -sizing tests/cases/sizing_small.tcl] [expr {[cells] eq $before}]
+    list [sinter::block th -sizing build/tests/sizing_small.tcl] [expr {[cells] eq $before}]
 } -result {th 1}
 
 test block-nodummy {the block without dummies, from the project's sizing} -body {
     sinter::block th_nodummy
 } -result th_nodummy
+
+# clock rows
+
+proc rows_for {inverter delay} {
+    sinter::clockrows [sinter::kitcell sky130_fd_sc_hd__$inverter] [sinter::kitcell sky130_fd_sc_hd__$delay] \
+        [sinter::kitcell $sinter::tapcell]
+}
+
+test clockrows-project {the project's cells: the clamp inverter on top, fed from s1 on a column of its own} -body {
+    set rows [rows_for inv_6 clkdlybuf4s50_1]
+    lmap key {width top bottom links rising vdd vss} {dict get $rows $key}
+} -result {2484 {tap 0 A 92 B 736 tap 1380 C 1472 tap 2116} {tap 0 Dly 92 tap 828 tap 920 tap 1012 D 1104 E 1748 tap 2392} {A B Dly D D E} {A out trkb B out trkd C in s1 C out clampg D out s1b E out s1} 46 874}
+
+test clockrows-narrow {an inverter too narrow for two columns: the clamp inverter follows E in the lower row} -body {
+    set rows [rows_for inv_2 clkdlybuf4s50_1]
+    lmap key {width top bottom links} {dict get $rows $key}
+} -result {1748 {tap 0 A 92 B 368 tap 644} {tap 0 Dly 92 D 828 E 1104 C 1380 tap 1656} {A B Dly D D E E C}}
+
+test clockrows-narrowest {the narrower rows win over fewer taps} -body {
+    set rows [rows_for clkinv_1 clkdlybuf4s50_1]
+    list [dict get $rows width] [dict get $rows added]
+} -result {1656 4}
+
+test clockrows-tapspan {a run of cells just longer than the tap span is split by a tap} -body {
+    set widths {}
+    foreach span {6.44 6.43} {
+        set sinter::tapspan $span
+        lappend widths [dict get [rows_for inv_6 clkdlybuf4s50_1] width]
+    }
+    set widths
+} -cleanup {
+    set sinter::tapspan 13.0
+} -result {2484 2576}
+
+test clockrows-none {pins that leave no room for the columns} -body {
+    set cramped [dict create width 644 height 544 labels {A {{46 238}} Y {{-156 238}}}]
+    sinter::clockrows $cramped [sinter::kitcell sky130_fd_sc_hd__clkdlybuf4s50_1] [sinter::kitcell $sinter::tapcell]
+} -returnCodes error -result {sinter::block: the clock cells fit in no arrangement that keeps their metal3 columns apart}
+
+# clock order in the netlists
+
+# instances of one subcircuit, each as name, nets and model
+proc instances {path cell} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[string match +* $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } elseif {$line ne "" && ![string match {\**} $line]} {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    set found 0
+    set result {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] in {.subckt .ends}} {
+            set inside [expr {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell}]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {$inside} {
+            set positional [lmap word $words {expr {[string match *=* $word] ? [continue] : $word}}]
+            if {![string match x* [lindex $positional 0]] || [llength $positional] < 3} {
+                error "$path: not an instance: $line"
+            }
+            lappend result [list [lindex $positional 0] [lrange $positional 1 end-1] [lindex $positional end]]
+        }
+    }
+    if {!$found} {
+        error "$path has no subcircuit $cell"
+    }
+    return $result
+}
+
+# the standard cells that drive net, back to a net that none drives
+proc drive {instances net} {
+    set path {}
+    for {set hops 0} {$hops < [llength $instances]} {incr hops} {
+        set drivers {}
+        foreach instance $instances {
+            lassign $instance name nets model
+            if {[string match sky130_fd_sc_hd__* $model] && [lindex $nets end] eq $net} {
+                lappend drivers $instance
+            }
+        }
+        if {[llength $drivers] == 0} {
+            return [concat $path $net]
+        }
+        if {[llength $drivers] > 1} {
+            error "$net has [llength $drivers] drivers"
+        }
+        lassign [lindex $drivers 0] name nets model
+        lappend path [string map {sky130_fd_sc_hd__ {}} $model]
+        set net [lindex $nets 0]
+    }
+    error "the standard cells form a loop through $net"
+}
+
+# each switch's role and type, with what drives its gate
+proc gates {instances} {
+    set found {}
+    foreach instance $instances {
+        lassign $instance name nets model
+        if {![regexp {__([np])fet_} $model -> type]} {
+            continue
+        }
+        lassign $nets drain gate source
+        if {$drain eq $source} {
+            set role dummy
+        } elseif {"vss" in [list $drain $source]} {
+            set role clamp
+        } elseif {[regexp {^vin[pn]$} $drain] || [regexp {^vin[pn]$} $source]} {
+            set role s1
+        } else {
+            set role s2
+        }
+        lappend found [list $role$type [drive $instances $gate]]
+    }
+    return [lsort -unique $found]
+}
+
+# the project's standard cells by their part in the clock tree
+proc named {gates} {
+    source sizing/values.tcl
+    set parts [dict create [string map {sky130_fd_sc_hd__ {}} $sizing(th_inv)] inverter \
+        [string map {sky130_fd_sc_hd__ {}} $sizing(th_delay)] delay]
+    lsort [lmap entry $gates {
+        list [lindex $entry 0] [lmap model [lindex $entry 1] {expr {[dict exists $parts $model] ? [dict get $parts $model] : $model}}]
+    }]
+}
+
+test clock-th {th: S1 and the clamp through the delay buffer, S2 and the dummies straight from trk} -body {
+    named [gates [instances cells/th.spice th]]
+} -result {{clampn {inverter inverter inverter delay trk}} {dummyn {inverter trk}} {dummyp {inverter inverter trk}} {s1n {inverter inverter delay trk}} {s1p {inverter delay trk}} {s2n {inverter inverter trk}} {s2p {inverter trk}}}
+
+test clock-nodummy {th_nodummy: the same clock tree without dummies} -body {
+    named [gates [instances cells/th_nodummy.spice th_nodummy]]
+} -result {{clampn {inverter inverter inverter delay trk}} {s1n {inverter inverter delay trk}} {s1p {inverter delay trk}} {s2n {inverter inverter trk}} {s2p {inverter trk}}}
+
+test clock-together {an S1 on the clocks of S2 is found} -body {
+    set together [lmap instance [instances cells/th.spice th] {
+        lassign $instance name nets model
+        expr {$name eq "xs1nx" ? [list $name [lreplace $nets 1 1 trkd] $model] : $instance}
+    }]
+    lsearch -all -inline -index 0 [named [gates $together]] s1n
+} -result {{s1n {inverter inverter delay trk}} {s1n {inverter inverter trk}}}
+
+test clock-two-drivers {a clock line with two drivers fails} -body {
+    drive {{xa {trk vss vss vdd vdd s1} sky130_fd_sc_hd__inv_6} {xb {trkb vss vss vdd vdd s1} sky130_fd_sc_hd__inv_6}} s1
+} -returnCodes error -result {s1 has 2 drivers}
+
+test clock-loop {standard cells in a loop fail} -body {
+    drive {{xa {s1b vss vss vdd vdd s1} sky130_fd_sc_hd__inv_6} {xb {s1 vss vss vdd vdd s1b} sky130_fd_sc_hd__inv_6}} s1
+} -returnCodes error -result {the standard cells form a loop through s1}
+
+test clock-missing {a netlist that is not there fails} -body {
+    instances tests/cases/absent.spice th
+} -returnCodes error -result {cannot read tests/cases/absent.spice}
+
+test clock-garbled {a line that is no instance fails} -body {
+    set channel [open build/tests/clock_garbled.spice w]
+    puts $channel ".subckt th trk s1 vss vdd\nR1 trk s1 1k\n.ends th"
+    close $channel
+    instances build/tests/clock_garbled.spice th
+} -returnCodes error -result {build/tests/clock_garbled.spice: not an instance: R1 trk s1 1k}
+
+test clock-no-cell {a netlist without the cell fails} -body {
+    instances cells/th.spice th_other
+} -returnCodes error -result {cells/th.spice has no subcircuit th_other}
 
 # helpers that pick the least or nearest
 
