@@ -95,8 +95,8 @@ vss above the devices. The whole block lies inside a closed substrate guard ring
 ==========  ===========  ==================
 Cell        Area (um2)   Devices (LVS)
 ==========  ===========  ==================
-th          1975.6      82                
-th_nodummy  1668.3      78                
+th          1975.6       82
+th_nodummy  1668.3       78
 ==========  ===========  ==================
 
 The areas and device counts are from ``signoff run signoff/sar8.toml``.
