@@ -35,7 +35,8 @@ Findings of the first review
        the inner node clamped to vss during hold, so the low-threshold PMOS that faces the top
        plate is reverse biased.
      - sizing step 6 and tests/sizing.test. The droop bench, the rail codes of the carries bench
-       and the fft row at ff_hot are not built yet.
+       and the fft row at ff_hot are not built yet. The series arrangement leaves the hazard of
+       finding 16 open.
    * - 3
      - The CI short form did not fit 60 minutes on two cores, and an undamped bond-wire network
        made a transient twelve times slower.
@@ -90,12 +91,45 @@ Findings of the first review
      - The lock carries a pending list of allowed keys.
      - ``signoff lock`` in every CI run (tests/run.sh)
 
+Findings of the sizing
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Until the first DAC move, 62.5 ns after the hold edge, a plate sampled near 1.8 V faces the
+       low-threshold PMOS of S2 with Vsg near 0 and the clamped inner node at vss. At ff and 125 C
+       a 1.8 V sample drifts by 78 mV, samples above 1.52 V by more than LSB/4, and the held
+       SNDR 62.5 ns after the edge falls to 34.6 dB at ff_hot (``tclsh sizing/size.tcl``, early
+       window). The droop rule, taken with the plate at 0.9 V, does not see it.
+     - critical
+     - None yet. A longer S2 PMOS trades the drift for channel charge and meets neither bound at
+       any length from 0.35 um to 1.0 um. A bootstrapped NMOS for S2 is the candidate.
+     - reported by the sizing as not met, named in doc/th.rst, and carried by the open sndr row
+       (sar8:spec:sndr) until the fft bench exists
+   * - 17
+     - With S1 and S2 opening on the same clock lines, the charge that S2 releases on its inner
+       side is trapped, and the held-sample SNDR 5 ns after the edge falls to 36.9 dB to 43.6 dB
+       over the corners.
+     - major
+     - S1 opens about 1 ns after S2, through a sky130_fd_sc_hd__clkdlybuf4s50_1, and the clamp
+       after S1. The held SNDR is then 47.4 dB to 55.9 dB.
+     - ``python3 benches/clock_order.py CORNER as_built|together`` (doc/th.rst). LVS holds the
+       layout to the netlist's clock tree, and tests/primitives.test traces every gate to trk.
+
 Cases of the second review
 --------------------------
 
-Each case was checked against the plan by reasoning. None of the blocks that would show them is
-built yet, so no simulation was run for them, and each stands in signoff/pending with the rule it
-needs.
+Each case was checked against the plan by reasoning, and case 12 also against the sized array by
+hand. None of the blocks that would show them in simulation is built yet, so no simulation was run
+for them, and each stands in signoff/pending with the rule it needs.
 
 .. list-table::
    :header-rows: 1
@@ -109,9 +143,14 @@ needs.
      - Top-plate parasitics divide the DAC steps but not the sampled input, so the last transitions
        move inward by the ratio of the parasitic to the total top-plate capacitance (about 6 LSB at
        each end for 5 %). Endpoint DNL and INL remove the gain error, so no row sees it, and rail
-       codes saturate before droop can show.
-     - A project row on the first and last transitions against the ideal ±1.8 V scale. The sizing
-       counts every top-plate parasitic. The droop codes are taken inside the unsaturated range.
+       codes saturate before droop can show. With the 1.3 um unit of doc/sizing.rst (1.077 pF a
+       side at tt) the hold-state parasitic of S2, the dummy, the comparator allowance and the
+       wiring allowance is about 104 fF, 8.8 % of the total. The last transition then falls from
+       1.786 V to about 1.63 V differential, 1.7 LSB above the 1.604 V peak of the -1 dBFS sine.
+       With the tracking-state estimate of 164 fF the sine clips.
+     - A project row on the first and last transitions against the ideal ±1.8 V scale. The unit
+       and terminating capacitance are sized with every top-plate parasitic counted, which the
+       sized unit does not yet do. The droop codes are taken inside the unsaturated range.
      - not built yet (brief:case:range)
    * - 13
      - A stage-7 driver that leaves LSB/2 at the strobe moves the 63/64 transition by 0.5 LSB while
