@@ -7,14 +7,19 @@ passed=0
 failed=0
 magic_batch="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 
-# a suite prints its own "N passed, N failed"; no such line counts as one failure
-suite() {
-    name=$1
-    shift
+# runs a command into build/tests/$name.out, shows it and sets status
+logged() {
     echo "== $name"
     "$@" >build/tests/$name.out 2>&1 </dev/null
     status=$?
     cat build/tests/$name.out
+}
+
+# a suite prints its own "N passed, N failed"; no such line counts as one failure
+suite() {
+    name=$1
+    shift
+    logged "$@"
     counts=$(grep -E '^[0-9]+ passed, [0-9]+ failed' build/tests/$name.out | tail -n 1)
     if [ -z "$counts" ]; then
         echo "$name: no count line (exit $status)"
@@ -34,10 +39,7 @@ suite() {
 pysuite() {
     name=$1
     shift
-    echo "== $name"
-    "$@" >build/tests/$name.out 2>&1 </dev/null
-    status=$?
-    cat build/tests/$name.out
+    logged "$@"
     summary=$(grep -E '^=+ .*(passed|failed|error).* in [0-9.]+s' build/tests/$name.out | tail -n 1)
     ok=$(echo "$summary" | grep -oE '[0-9]+ passed' | grep -oE '[0-9]+')
     bad=0
@@ -57,10 +59,7 @@ pysuite() {
 step() {
     name=$1
     shift
-    echo "== $name"
-    "$@" >build/tests/$name.out 2>&1 </dev/null
-    status=$?
-    cat build/tests/$name.out
+    logged "$@"
     verdict=$(grep -E '^SIGNOFF ' build/tests/$name.out | tail -n 1)
     case "$name:$status:$verdict" in
         signoff_*:0:"SIGNOFF PASS"*|signoff_*:0:"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
