@@ -106,7 +106,8 @@ Findings of the sizing
    * - 16
      - Until the first DAC move, 62.5 ns after the hold edge, a plate sampled near 1.8 V faces the
        low-threshold PMOS of S2 with Vsg near 0 and the clamped inner node at vss. At ff and 125 C
-       a 1.8 V sample drifts by 78 mV, samples above 1.52 V by more than LSB/4, and the held
+       the -1 dBFS transient (peak 1.70 V) drifts by up to 78 mV, the DC sweep puts samples above
+       1.52 V past LSB/4, and the held
        SNDR 62.5 ns after the edge falls to 34.6 dB at ff_hot (``tclsh sizing/size.tcl``, early
        window). The droop rule, taken with the plate at 0.9 V, does not see it.
      - critical

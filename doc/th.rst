@@ -71,17 +71,17 @@ Hold
 With the inner node clamped, the PMOS of S2 is reverse biased for any top plate below about
 1.5 V, and the NMOS of S2 leaks with its gate and one terminal at vss. The droop rule of
 doc/sizing.rst is met with a wide margin. During hold the PMOS of S1 leaks from the input into the
-clamp, up to 46 uA at ff and 125 C with the input at 1.8 V, and this current is drawn from the
+clamp, up to 46 uA at ff and 125 C with the input at 1.8 V (doc/sizing.rst, hold droop), and this current is drawn from the
 input source.
 
 Known weakness
 --------------
 
 Until the first DAC move, about 62.5 ns after the hold edge, a top plate sampled near the upper
-rail faces the PMOS of S2 with Vsg near 0 and up to 1.8 V across it. At ff and 125 C the plate of
-a 1.8 V sample drifts by 78 mV in that window, and samples above 1.52 V move by more than LSB/4
-(doc/sizing.rst, early window). A longer S2 PMOS trades this drift for channel charge, and no
-length meets both. The sndr row at ff_hot is expected to show it until S2 is changed, for example
+rail faces the PMOS of S2 with Vsg near 0 and up to 1.8 V across it. At ff and 125 C the
+transient with a -1 dBFS sine (peak 1.70 V) shows a largest drift of 78 mV of one plate in that
+window, and the DC sweep puts every sample above 1.52 V past LSB/4 (doc/sizing.rst, early
+window). A longer S2 PMOS trades this drift for channel charge, and no length meets both. The sndr row at ff_hot is expected to show it until S2 is changed, for example
 to a bootstrapped NMOS switch (High-Speed Successive Approximation Register (SAR) ADC Design with
 Multiple Concurrent Comparators, section 4.1.5).
 
