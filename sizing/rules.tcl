@@ -1,11 +1,13 @@
 namespace eval sizer {
     variable boltzmann 1.380649e-23
     variable pi [expr {acos(-1.0)}]
+    variable full_scale 1.8
 }
 
-# converter figures
+# converter figures, differential full scale of plus and minus full_scale
 proc sizer::lsb {} {
-    return [expr {2 * 1.8 / 256}]
+    variable full_scale
+    return [expr {2 * $full_scale / 256}]
 }
 
 proc sizer::kelvin {celsius} {
@@ -73,7 +75,8 @@ proc sizer::settling_ok {resistance capacitance rc_max} {
 
 # tracking distortion
 proc sizer::amplitude {dbfs} {
-    return [expr {0.9 * pow(10, $dbfs / 20.0)}]
+    variable full_scale
+    return [expr {$full_scale / 2.0 * pow(10, $dbfs / 20.0)}]
 }
 
 proc sizer::spread_tau_max {lsb frequency amplitude} {

@@ -40,23 +40,9 @@ proc sizer::options {arguments} {
     return $options
 }
 
-# own and finished children's CPU time, from /proc where there is one
-proc sizer::cpu_seconds {} {
-    if {[catch {
-        set channel [open /proc/self/stat r]
-        set fields [split [lindex [split [read $channel] )] end]]
-        close $channel
-        set ticks [exec getconf CLK_TCK]
-    }]} {
-        return ""
-    }
-    set fields [lrange $fields 1 end]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 proc sizer::main {arguments} {
     variable corner_order
-    set started [clock milliseconds]
+    variable full_scale
     set options [options $arguments]
     set folder [dict get $options run]
     set kitinfo [read_kit [dict get $options -pdk] [dict get $options -kit]]
@@ -65,11 +51,11 @@ proc sizer::main {arguments} {
 
     # converter figures
     set lsb [lsb]
-    set results [dict create lsb $lsb kit [dict get $options -kit]]
-    set full_scale 3.6
+    set results [dict create lsb $lsb full_scale $full_scale kit [dict get $options -kit]]
+    set largest_step [expr {2 * $full_scale}]
     set track 125e-9
     set hold 320e-9
-    set early 62.5e-9
+    set early 20.8e-9
     set frequency [expr {15.0 / 32 * 2e6}]
     set amplitude [amplitude -1.0]
     set edge 0.375e-9
@@ -113,7 +99,7 @@ proc sizer::main {arguments} {
     dict set results comparator $comparator
 
     # rule limits
-    set rc_max [settling_rc_max $full_scale $track $lsb]
+    set rc_max [settling_rc_max $largest_step $track $lsb]
     set tau_max [spread_tau_max $lsb $frequency $amplitude]
     dict set results rc_max $rc_max
     dict set results tau_max $tau_max
@@ -181,8 +167,10 @@ proc sizer::main {arguments} {
         set ron [run_ron $folder $corners $design final]
         set checks [dict create]
         set capacitance [dict create]
+        set final_ops [dict create]
         foreach corner $corner_order {
-            set op [run_op $folder $corners $corner $design 0.9 final]
+            set op [run_op $folder $corners $corner $design 0.9 final 1]
+            dict set final_ops $corner $op
             set parts [capacitance_parts $op $design]
             set total [expr {[dict get $loads $corner] + [device_capacitance $op $design]}]
             dict set capacitance $corner [dict merge $parts [dict create total $total devices [device_capacitance $op $design]]]
@@ -255,13 +243,8 @@ proc sizer::main {arguments} {
     dict set results clock [dict create edges $edges chosen $chosen]
 
     # charge at mid-scale for the pedestal estimate
-    dict set results pedestal_op [run_op $folder $corners tt $design 0.9 pedestal 1]
+    dict set results pedestal_ops $final_ops
 
-    dict set results seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    set cpu [cpu_seconds]
-    if {$cpu ne ""} {
-        dict set results cpu $cpu
-    }
     dict set results options $options
     write_file [file join $folder results.dict] $results
     set verdicts [write_outputs $results]

@@ -61,6 +61,87 @@ proc run_sizing {args} {
     return [list 0 $output]
 }
 
+proc values_array {} {
+    source [file join $::root sizing values.tcl]
+    return [array get sizing]
+}
+
+# the rows of the rst table whose header starts with `first`
+proc doc_table {first} {
+    set lines [split [doc_text] \n]
+    set start -1
+    foreach line $lines {
+        incr start
+        if {[string first $first $line] == 0} {
+            break
+        }
+    }
+    if {[string first $first [lindex $lines $start]] != 0} {
+        error "no table headed $first in doc/sizing.rst"
+    }
+    set rows {}
+    foreach line [lrange $lines [expr {$start + 2}] end] {
+        if {[string match =* $line]} {
+            break
+        }
+        lappend rows [regexp -all -inline {\S+} $line]
+    }
+    return $rows
+}
+
+# full scale
+test scale-lsb {the LSB and the -1 dBFS amplitude follow the one full-scale value} -body {
+    list [expr {[sizer::lsb] == 2 * $sizer::full_scale / 256}] \
+        [expr {[sizer::amplitude -1] == $sizer::full_scale / 2.0 * pow(10, -1 / 20.0)}] \
+        [near [sizer::lsb] 14.0625e-3 1e-9]
+} -result {1 1 1}
+
+test scale-values {sizing/values.tcl holds vfs and lsb_mv, with lsb_mv = 2 vfs / 256 in mV} -body {
+    array set sizing [values_array]
+    list [info exists sizing(vfs)] [info exists sizing(lsb_mv)] \
+        [near $sizing(lsb_mv) [expr {2 * $sizing(vfs) / 256 * 1e3}] 1e-4] [expr {$sizing(vfs) == $sizer::full_scale}]
+} -result {1 1 1 1}
+
+test scale-loads {sizing/values.tcl holds the wiring share and the comparator allowance} -body {
+    array set sizing [values_array]
+    list [string is double -strict $sizing(c_wiring_share)] [string is double -strict $sizing(c_comparator_ff)] \
+        [expr {$sizing(c_wiring_share) > 0 && $sizing(c_wiring_share) < 1}] [expr {$sizing(c_comparator_ff) > 0}]
+} -result {1 1 1 1}
+
+# generated document
+test doc-early {doc/sizing.rst names the first DAC move at 20.8 ns and never 62.5 ns} -body {
+    set text [doc_text]
+    list [expr {[string first "20.8 ns after the hold edge" $text] >= 0}] [expr {[string first "held 20.8 ns" $text] >= 0}] \
+        [expr {[string first 62.5 $text] >= 0}]
+} -result {1 1 0}
+
+test doc-no-time {doc/sizing.rst holds no run time} -body {
+    regexp -nocase {wall time|cpu time|[0-9] s of|took [0-9]} [doc_text]
+} -result 0
+
+test doc-paragraph {a paragraph is wrapped at the width and keeps its words} -body {
+    set text [sizer::paragraph "one two three four five six seven" 10]
+    list [split [string trimright $text \n] \n] [regexp -all -inline {\S+} $text]
+} -result {{{one two} {three four} {five six} seven} {one two three four five six seven}}
+
+# pedestal estimate
+test pedestal-corners {the pedestal table of doc/sizing.rst has the five corners} -body {
+    lmap row [doc_table "Corner   Q_p (fC)"] {lindex $row 0}
+} -result {tt ss_cold ss_hot ff_cold ff_hot}
+
+test pedestal-values {sizing(pedestal_hand_mv) is the tt step of the table, with its sign} -body {
+    array set sizing [values_array]
+    set tt [lsearch -index 0 -inline [doc_table "Corner   Q_p (fC)"] tt]
+    set step [lindex $tt 6]
+    list [info exists sizing(pedestal_hand_mv)] [expr {$sizing(pedestal_hand_mv) * $step > 0}] \
+        [near $sizing(pedestal_hand_mv) $step 0.001] [near [lindex $tt 7] [expr {$step / $sizing(lsb_mv)}] 0.01]
+} -result {1 1 1 1}
+
+test pedestal-dummy {doc/sizing.rst works out the deleted dummy against the 0.5 LSB row} -body {
+    set text [doc_text]
+    list [expr {[string first "Dummy deleted" $text] >= 0}] [expr {[string first "0.5 LSB" $text] >= 0}]
+} -result {1 1}
+
 # kT/C
 test ktc-hand {kT/C bound against the hand figure of doc/sizing.rst (0.67 fF)} -body {
     near [sizer::ktc_min_capacitance 125 [sizer::lsb]] 0.67e-15 0.02
