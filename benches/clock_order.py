@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 
-import numpy
+from fft import spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPS = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot": 125}
@@ -19,22 +19,6 @@ BIN = 15
 PERIOD = 500e-9
 TRACK = 125e-9
 HELD = 5e-9
-
-
-def sndr_db(record, signal_bin=BIN):
-    """Signal bin against every other bin but DC, for a coherent record."""
-    record = numpy.asarray(record, dtype=float)
-    if record.ndim != 1 or len(record) < 8 or not numpy.all(numpy.isfinite(record)):
-        raise ValueError("record must be a finite one-dimensional series of 8 samples or more")
-    if not 0 < signal_bin < len(record) // 2 or numpy.gcd(signal_bin, len(record)) != 1:
-        raise ValueError(f"bin {signal_bin} is not coherent in {len(record)} samples")
-    power = numpy.abs(numpy.fft.rfft(record - record.mean())) ** 2
-    signal = power[signal_bin]
-    rest = power[1:].sum() - signal
-    # past 120 dB the rest is rounding, not a measurement
-    if signal <= 0 or rest <= signal * 1e-12:
-        raise ValueError("record has no signal or no noise to compare")
-    return 10 * numpy.log10(signal / rest)
 
 
 def sizing_values():
@@ -70,7 +54,7 @@ def deck(corner, variant):
     values = sizing_values()
     load = float(values[f"c_side_{PASSIVE[corner]}_pf"]) + float(values["c_par_pf"])
     cells = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    amplitude = 0.9 * 10 ** (-1 / 20)
+    amplitude = float(values["vfs"]) / 2 * 10 ** (-1 / 20)
     frequency = BIN / SAMPLES / PERIOD
     measures = []
     for index in range(SAMPLES):
@@ -118,7 +102,8 @@ def main(argv):
         print(run.stdout[-2000:] + run.stderr[-2000:], file=sys.stderr)
         print(f"clock_order: {corner} {variant}: {len(held)} of {SAMPLES} samples", file=sys.stderr)
         return 1
-    print(f"held_sndr_db = {sndr_db([held[f'held{index:02d}'] for index in range(SAMPLES)]):.1f}")
+    record = [held[f"held{index:02d}"] for index in range(SAMPLES)]
+    print(f"held_sndr_db = {spectrum(record, BIN).sndr_db:.1f}")
     return 0
 
 
