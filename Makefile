@@ -2,17 +2,19 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell nproc)
 
-.PHONY: adc sizing check test views mc
+.PHONY: adc sizing benches check test views mc
 
-adc: sizing/values.tcl
+adc:
 	$(MAGIC) sinter/build.tcl
 
-sizing: sizing/values.tcl
+sizing:
+	rm -f build/sizing/out/values.tcl build/sizing/out/sizing.rst
+	tclsh sizing/size.tcl -out build/sizing/out -run build/sizing
 
-sizing/values.tcl: $(filter-out sizing/values.tcl,$(wildcard sizing/*))
-	tclsh sizing/size.tcl
+benches:
+	tclsh benches/params.tcl
 
-check:
+check: benches
 	signoff lock
 	signoff run signoff/sinter.toml -j $(JOBS)
 	signoff run signoff/sar8.toml -j $(JOBS)

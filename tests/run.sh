@@ -72,11 +72,14 @@ step() {
 suite sizing tclsh tests/sizing.test
 pysuite pytest python3 -m pytest -p no:cacheprovider tests
 suite primitives sh -c "$magic_batch < tests/primitives.test"
+step sizing_run make sizing
 step adc make adc
+step benches make benches
 suite cellsizes tclsh tests/cellsizes.test
 step lock signoff lock
 step signoff_sinter signoff run signoff/sinter.toml -j "${JOBS:-$(nproc)}"
 step signoff_sar8 signoff run signoff/sar8.toml -j "${JOBS:-$(nproc)}"
+suite crosscheck python3 benches/crosscheck.py
 
 echo "== signoff/pending"
 cat signoff/pending

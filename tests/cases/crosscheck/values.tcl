@@ -1,0 +1,3 @@
+set sizing(c_side_low_pf) 0.8366
+set sizing(c_par_pf) 0.1816
+set sizing(pedestal_hand_mv) 15.76

@@ -29,11 +29,14 @@ signoff/pending.
 On a fresh machine with the tools below, two commands do all the work:
 
 ```
-make adc     # sizing if its sources changed, then every cell into build/ (GDS and .mag)
+make adc     # every cell into build/ (GDS and .mag), from the committed sizing/values.tcl
 make test    # own tests, make adc, make check, then prints signoff/pending
 ```
 
-`make check` runs `signoff run` on signoff/sinter.toml and signoff/sar8.toml. `make views` and
+`make sizing` runs the sizing into build/sizing/out/ without touching the committed files, and
+signoff holds sizing/values.tcl and doc/sizing.rst to that output. `make benches` writes the bench
+parameters from sizing/values.tcl into build/bench/, and `make check` runs it first and then
+`signoff run` on signoff/sinter.toml and signoff/sar8.toml. `make views` and
 `make mc` are not built yet and stop with an error.
 
 ## Tools
