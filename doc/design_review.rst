@@ -2,7 +2,8 @@ Design review
 =============
 
 The sar8 plan was read by reviewers who each hunted one class of failure, and a second reading
-added four cases on the converter's transfer curve, supply and timing. The table holds every
+added four cases on the converter's transfer curve, supply and timing. The changed track-and-hold
+plan and its range capacitor were read again, which added findings 18 to 30. The table holds every
 finding, what the plan does about it and what covers it now. A cover named "not built yet" has a
 row in signoff/pending.
 
@@ -26,7 +27,8 @@ Findings of the first review
      - Low-threshold devices in both switches of a series arrangement, the tracking-distortion
        rule and a 10 mV R_on sweep in the sizing, a T/H-only FFT at every corner before layout.
      - sizing steps 4 and 5 (``tclsh sizing/size.tcl``) and tests/sizing.test. The tracking bench
-       on the extracted th and the fft row at ss_cold are not built yet.
+       on the extracted th gives 57.8 dB at ss_cold against its 56 dB row (doc/th.rst). The fft
+       row at ss_cold is not built yet.
    * - 2
      - At ff and 125 C the off PMOS leaks into a top plate that has moved toward 0.9 V while the
        input sits at a rail, so codes near the rails move by several LSB.
@@ -34,9 +36,10 @@ Findings of the first review
      - Hold-droop rule in the sizing. The switch is split into two series transmission gates with
        the inner node clamped to vss during hold, so the low-threshold PMOS that faces the top
        plate is reverse biased.
-     - sizing step 6 and tests/sizing.test. The droop bench, the rail codes of the carries bench
-       and the fft row at ff_hot are not built yet. The series arrangement leaves the hazard of
-       finding 16 open.
+     - sizing step 6 and tests/sizing.test. The droop bench on the extracted th gives at most
+       0.022 LSB (ff_hot) against its 0.25 LSB row, with the inputs at both ends (doc/th.rst). The
+       rail codes of the carries bench and the fft row at ff_hot are not built yet. The series
+       arrangement leaves the hazard of finding 16 open.
    * - 3
      - The CI short form did not fit 60 minutes on two cores, and an undamped bond-wire network
        made a transient twelve times slower.
@@ -84,7 +87,8 @@ Findings of the first review
      - minor
      - fft.py is compared with an ideal quantisation of the same record, and the current with the
        sum of C dV f.
-     - not built yet (fft bench)
+     - tests/test_fft.py holds benches/fft.py to a numpy quantisation of the same record within
+       0.1 dB. The fft bench and the current cross-check are not built yet.
    * - 11
      - A locked folder without a pending list did not stop the project from listing its own rows.
      - minor
@@ -104,15 +108,16 @@ Findings of the sizing
      - Fix
      - Covered by
    * - 16
-     - Until the first DAC move, 62.5 ns after the hold edge, a plate sampled near 1.8 V faces the
+     - Until the first DAC move, 20.8 ns after the hold edge, a plate sampled near 1.8 V faces the
        low-threshold PMOS of S2 with Vsg near 0 and the clamped inner node at vss. At ff and 125 C
-       the -1 dBFS transient (peak 1.70 V) drifts by up to 78 mV, the DC sweep puts samples above
-       1.52 V past LSB/4, and the held
-       SNDR 62.5 ns after the edge falls to 34.6 dB at ff_hot (``tclsh sizing/size.tcl``, early
-       window). The droop rule, taken with the plate at 0.9 V, does not see it.
+       the -1 dBFS transient (peak 1.70 V) drifts by up to 37.4 mV, the DC sweep puts samples
+       above 1.57 V past LSB/4, and the held SNDR 20.8 ns after the edge falls to 41.5 dB at
+       ff_hot (``tclsh sizing/size.tcl``, early window). The droop rule, taken with the plate at
+       0.9 V, does not see it.
      - critical
-     - None yet. A longer S2 PMOS trades the drift for channel charge and meets neither bound at
-       any length from 0.35 um to 1.0 um. A bootstrapped NMOS for S2 is the candidate.
+     - A longer S2 PMOS trades the drift for channel charge and meets neither bound at any length
+       from 0.35 um to 1.0 um. The plan now answers it with the range capacitor of findings 19
+       and 21.
      - reported by the sizing as not met, named in doc/th.rst, and carried by the open sndr row
        (sar8:spec:sndr) until the fft bench exists
    * - 17
@@ -124,6 +129,105 @@ Findings of the sizing
        after S1. The held SNDR is then 47.4 dB to 55.9 dB.
      - ``python3 benches/clock_order.py CORNER as_built|together`` (doc/th.rst). LVS holds the
        layout to the netlist's clock tree, and tests/primitives.test traces every gate to trk.
+
+Findings of the track-and-hold review
+-------------------------------------
+
+These findings came with the changed track-and-hold plan (rows 18 to 25) and with the range
+capacitor (rows 26 to 30).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - The S2 gate lines are skewed by one inverter (67 ps to 103 ps), which costs about 6 dB of
+       held-sample SNDR 5 ns after the hold edge at the ff corners.
+     - major
+     - Equal-edge drivers for S2 and the dummy.
+     - not built yet (drivers, held bench)
+   * - 19
+     - A plate sampled near VDD faces the off PMOS of S2 until the first DAC move, and the held
+       SNDR at ff_hot falls to about 41 dB by then.
+     - critical
+     - First DAC move 20.8 ns after the hold edge, and a range capacitor that keeps the input
+       range about 0.3 V below VDD.
+     - The sizing's early window is now taken at 20.8 ns (37.4 mV, not met, doc/sizing.rst). The
+       full-scale rule, the range capacitor and the held bench are not built yet.
+   * - 20
+     - The dummy is on for the whole conversion, so its channel is a voltage-dependent top-plate
+       capacitor worth up to 0.66 LSB of INL.
+     - critical
+     - Plate bench, a 0.25 LSB row on its INL, its curve in the linearity loop, a smaller dummy.
+     - not built yet (plate bench)
+   * - 21
+     - The pedestal row fails at ff_hot near the top of the range, where the early-window leakage
+       adds to the step, and the dummy_deleted fault then proves nothing.
+     - critical
+     - Range capacitor, the pedestal read at the bit-7 strobe at both ends of the range, droop at
+       both ends.
+     - The pedestal bench reads both ends at the bit-7 strobe and the droop bench both ends. The
+       row is missed at every corner today (1.05 LSB to 3.04 LSB), and the fault stands on
+       signoff/pending as finding 21 foresaw (doc/th.rst).
+   * - 22
+     - A common-mode step of the plates after the hold edge narrows the range and adds a designed
+       step to the pedestal.
+     - major
+     - Dropped.
+     - nothing to cover
+   * - 23
+     - A plate bench that integrates the DC current of its sweep counts the leakage at ff_hot as
+       charge.
+     - major
+     - The curve comes from the AC capacitance at each point, integrated.
+     - not built yet (plate bench)
+   * - 24
+     - The tracking bound was 2 times too loose, because both sides' spreads add in the
+       difference.
+     - major
+     - Tracking rule at LSB/8, plate rule as an INL per corner.
+     - The tracking bench measures the difference of the plates (57.8 dB at ss_cold, least). The
+       rule at LSB/8 in the sizing is not built yet.
+   * - 25
+     - The CI table had no rows for the th benches.
+     - major
+     - th bench row, measured at each landing.
+     - doc/ci_budget.rst
+   * - 26
+     - The range capacitor grows the plate 1.5 times while R_on peaks near the common mode, so
+       tracking loses margin.
+     - major
+     - The tracking transient bounds the plate as well as the switch.
+     - The tracking bench runs on the array stand-in. The range capacitor is not built yet.
+   * - 27
+     - A fixed 0.9 V common mode does not follow VDD, so at 1.62 V the top of the range comes
+       within 0.18 V of VDD.
+     - major
+     - Common mode VDD/2 in every bench, the full-scale rule checked at 1.62 V too.
+     - The pedestal, tracking and droop benches take VDD/2 from the corner's supply. The rule at
+       1.62 V is not built yet.
+   * - 28
+     - The tracking bound can be read with the differential amplitude, which halves it.
+     - minor
+     - The rule names A as the amplitude of one side and R as S1 and S2 in series.
+     - The sizing takes the amplitude of one side from the full scale (doc/sizing.rst). The
+       LSB/8 form of the rule is not built yet.
+   * - 29
+     - The CI table counted the carries bench at tt only.
+     - minor
+     - Timing and carries row widened to 20 minutes.
+     - doc/ci_budget.rst
+   * - 30
+     - The full-scale formula named the switched capacitance, and the MSB-fault reason used the
+       wrong factor.
+     - minor
+     - Formula and reason corrected.
+     - not built yet (cdac, linearity loop)
 
 Cases of the second review
 --------------------------
