@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 
+import records
 from fft import spectrum
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -19,16 +20,6 @@ BIN = 15
 PERIOD = 500e-9
 TRACK = 125e-9
 HELD = 5e-9
-
-
-def sizing_values():
-    values = {}
-    with open(os.path.join(ROOT, "sizing", "values.tcl")) as handle:
-        for line in handle:
-            found = re.match(r"set sizing\((\w+)\) (\S+)", line)
-            if found:
-                values[found[1]] = found[2]
-    return values
 
 
 def netlist(variant):
@@ -51,7 +42,7 @@ def deck(corner, variant):
     header = os.path.join(ROOT, "build", "sizing", f"corner_{corner}.spice")
     if not os.path.exists(header):
         raise FileNotFoundError(f"{header} is missing; run tclsh sizing/size.tcl first")
-    values = sizing_values()
+    values = records.sizing(os.path.join(ROOT, "sizing", "values.tcl"))
     load = float(values[f"c_side_{PASSIVE[corner]}_pf"]) + float(values["c_par_pf"])
     cells = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     amplitude = float(values["vfs"]) / 2 * 10 ** (-1 / 20)

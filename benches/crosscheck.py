@@ -1,45 +1,13 @@
 #!/usr/bin/env python3
 """Usage: python3 benches/crosscheck.py [RUNS [VALUES]], after signoff run signoff/sar8.toml"""
-import math
 import os
-import re
 import sys
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+import droop
+import pedestal
+import records
+
 FACTOR = 2.0
-
-
-def read_sizing(path):
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            found = re.match(r"\s*set sizing\((\w+)\)\s+(\S+)\s*$", line)
-            if found:
-                values[found[1]] = found[2]
-    return values
-
-
-def number(values, key, where):
-    if key not in values:
-        raise ValueError(f"{where} has no {key}")
-    try:
-        value = float(values[key])
-    except ValueError:
-        raise ValueError(f"{where}: {key} = {values[key]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: {key} = {values[key]!r} is not a finite number")
-    return value
-
-
-def read_log(path):
-    """The last word after 'name =' on each such line, by name; numbers are read later."""
-    values = {}
-    with open(path) as handle:
-        for line in handle:
-            found = re.match(r"\s*([a-z_]\w*)\s+=\s+(\S+)\s*$", line)
-            if found:
-                values[found[1]] = found[2]
-    return values
 
 
 def agree(measured, expected, label):
@@ -51,39 +19,40 @@ def agree(measured, expected, label):
     return good, f"{label}: {measured:.4g} against {expected:.4g} by hand, ratio {ratio:.3f}"
 
 
-def pedestal(runs, sizing):
-    log = os.path.join(runs, "pedestal", "tt", "run.log")
-    measured = number(read_log(log), "nodummy_mid_mv", log)
-    expected = number(sizing, "pedestal_hand_mv", "the sizing values")
+def scale(values):
+    where = "the sizing values"
+    return records.number(values, "lsb_mv", where) * 1e-3, records.number(values, "vfs", where)
+
+
+def pedestal_step(runs, values):
+    table = records.read_table(os.path.join(runs, "pedestal", "tt", "pedestal.txt"), pedestal.COLUMNS)
+    measured = pedestal.figures(table, *scale(values))["nodummy_mid_mv"]
+    expected = records.number(values, "pedestal_hand_mv", "the sizing values")
     return agree(measured, expected, "th_nodummy step at mid-scale, tt (mV)")
 
 
-def droop(runs, sizing):
-    log = os.path.join(runs, "droop", "ff_hot", "run.log")
-    figures = read_log(log)
-    drift = number(figures, "drift_mv", log)
-    leak = number(figures, "leak_na", log)
-    hold = number(figures, "hold_ns", log)
-    plate = number(sizing, "c_side_low_pf", "the sizing values") + number(sizing, "c_par_pf", "the sizing values")
+def droop_drift(runs, values):
+    table = records.read_table(os.path.join(runs, "droop", "ff_hot", "droop.txt"), droop.COLUMNS)
+    figures = droop.figures(table, *scale(values))
+    plate = records.number(values, "c_side_low_pf", "the sizing values") + records.number(values, "c_par_pf", "the sizing values")
 
     # nA x ns / pF is mV
-    expected = leak * hold / plate / 1e3
-    return agree(drift, expected, "droop drift at ff_hot from the leakage at mid-rail (mV)")
+    expected = figures["leak_na"] * figures["hold_ns"] / plate / 1e3
+    return agree(figures["drift_mv"], expected, "droop drift at ff_hot from the leakage at mid-rail (mV)")
 
 
 def main(argv):
     if len(argv) > 3:
         print(__doc__, file=sys.stderr)
         return 2
-    runs = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "signoff", "sar8", "spec")
-    values = argv[2] if len(argv) > 2 else os.path.join(ROOT, "sizing", "values.tcl")
-    failed = 0
+    runs = argv[1] if len(argv) > 1 else os.path.join(records.ROOT, "build", "signoff", "sar8", "spec")
     try:
-        sizing = read_sizing(values)
-        results = [pedestal(runs, sizing), droop(runs, sizing)]
+        values = records.sizing(argv[2]) if len(argv) > 2 else records.sizing()
+        results = [pedestal_step(runs, values), droop_drift(runs, values)]
     except (OSError, ValueError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)
         return 1
+    failed = 0
     for good, text in results:
         print(("agrees  " if good else "differs ") + text)
         failed += not good

@@ -32,14 +32,22 @@ vry refy 0 {vcm}
 
 .control
 * x at the top end and y at the bottom, then the other way round
-let drift = vector(4)
-let leak = vector(4)
-let landed = vector(4)
+let each_in_p = vector(2)
+let each_in_n = vector(2)
+let each_drift_x = vector(2)
+let each_drift_y = vector(2)
+let each_leak_x = vector(2)
+let each_leak_y = vector(2)
+let each_land_x = vector(2)
+let each_land_y = vector(2)
+let each_hold = vector(2)
 let k = 0
 while k < 2
   let sign = 1 - 2 * k
-  let high = vcm + sign * vfs / 2
-  let low = vcm - sign * vfs / 2
+  let each_in_p[k] = vcm + sign * vfs / 2
+  let each_in_n[k] = vcm - sign * vfs / 2
+  let high = each_in_p[k]
+  let low = each_in_n[k]
   let stepx = -sign * vfs / 2 * gain
   let stepy = sign * vfs / 2 * gain
   alter vp dc = $&high
@@ -54,33 +62,30 @@ while k < 2
   meas tran y1 find v(topy) at=$&t_end
   meas tran lx find i(vrx) at=$&t_start
   meas tran ly find i(vry) at=$&t_start
-  let drift[2 * k] = x1 - x0
-  let drift[2 * k + 1] = y1 - y0
-  let leak[2 * k] = lx
-  let leak[2 * k + 1] = ly
-  let landed[2 * k] = x0
-  let landed[2 * k + 1] = y0
+  let each_drift_x[k] = x1 - x0
+  let each_drift_y[k] = y1 - y0
+  let each_leak_x[k] = lx
+  let each_leak_y[k] = ly
+  let each_land_x[k] = x0
+  let each_land_y[k] = y0
+  let each_hold[k] = t_end - t_start
   let k = k + 1
 end
 
-* drift, mid-rail leakage out of the cell and landed level, for x and y of each run
-print drift leak landed
-
-let worst = 0
-let k = 1
-while k < 4
-  if abs(drift[k]) > abs(drift[worst])
-    let worst = k
-  end
-  let k = k + 1
-end
-let droop_lsb = abs(drift[worst]) / lsb
-let drift_mv = drift[worst] * 1000
-let leak_na = leak[worst] * 1e9
-echo "droop_lsb = $&droop_lsb"
-echo "drift_mv = $&drift_mv"
-echo "leak_na = $&leak_na"
-let hold_ns = (t_end - t_start) * 1e9
-echo "hold_ns = $&hold_ns"
+* drift over the each_hold, mid-rail leakage out of the cell and landed level, for benches/droop.py
+setplot new
+let run = const.each_in_p
+let in_p = const.each_in_p
+let in_n = const.each_in_n
+let drift_x = const.each_drift_x
+let drift_y = const.each_drift_y
+let leak_x = const.each_leak_x
+let leak_y = const.each_leak_y
+let land_x = const.each_land_x
+let land_y = const.each_land_y
+let hold = const.each_hold
+set wr_singlescale
+set wr_vecnames
+wrdata droop.txt run in_p in_n drift_x drift_y leak_x leak_y land_x land_y hold
 .endc
 .end

@@ -23,13 +23,19 @@ xlby barey vss vss plateload
 .control
 * levels across the range, both ends included
 let levels = 5
-let steps = vector(3 * levels)
-let bare_steps = vector(3 * levels)
+let each_in_p = vector(levels)
+let each_in_n = vector(levels)
+let each_th_x = vector(levels)
+let each_th_y = vector(levels)
+let each_bare_x = vector(levels)
+let each_bare_y = vector(levels)
 let k = 0
 while k < levels
   let swing = vfs * (2 * k / (levels - 1) - 1)
-  let high = vcm + swing / 2
-  let low = vcm - swing / 2
+  let each_in_p[k] = vcm + swing / 2
+  let each_in_n[k] = vcm - swing / 2
+  let high = each_in_p[k]
+  let low = each_in_n[k]
   alter vp dc = $&high
   alter vn dc = $&low
   tran 10p 8n 0 20p
@@ -42,27 +48,24 @@ while k < levels
   meas tran bx1 find v(barex) at=$&t_strobe
   meas tran by0 find v(barey) at=$&t_before
   meas tran by1 find v(barey) at=$&t_strobe
-
-  let steps[3 * k] = x1 - x0
-  let steps[3 * k + 1] = y1 - y0
-  let steps[3 * k + 2] = (x1 - x0) - (y1 - y0)
-  let bare_steps[3 * k] = bx1 - bx0
-  let bare_steps[3 * k + 1] = by1 - by0
-  let bare_steps[3 * k + 2] = (bx1 - bx0) - (by1 - by0)
+  let each_th_x[k] = x1 - x0
+  let each_th_y[k] = y1 - y0
+  let each_bare_x[k] = bx1 - bx0
+  let each_bare_y[k] = by1 - by0
   let k = k + 1
 end
 
-* steps of x, y and x - y at each level, in volts
-print steps bare_steps
-
-let middle = 3 * (levels - 1) / 2
-let mid_mv = steps[middle] * 1000
-let bare_mid_mv = bare_steps[middle] * 1000
-let pedestal_lsb = vecmax(abs(steps)) / lsb
-let nodummy_lsb = vecmax(abs(bare_steps)) / lsb
-echo "pedestal_lsb = $&pedestal_lsb"
-echo "nodummy_lsb = $&nodummy_lsb"
-echo "mid_mv = $&mid_mv"
-echo "nodummy_mid_mv = $&bare_mid_mv"
+* held steps in volts, for benches/pedestal.py
+setplot new
+let level = const.each_in_p
+let in_p = const.each_in_p
+let in_n = const.each_in_n
+let th_x = const.each_th_x
+let th_y = const.each_th_y
+let bare_x = const.each_bare_x
+let bare_y = const.each_bare_y
+set wr_singlescale
+set wr_vecnames
+wrdata pedestal.txt level in_p in_n th_x th_y bare_x bare_y
 .endc
 .end

@@ -1,0 +1,64 @@
+"""Readers shared by the bench scripts: sizing/values.tcl and ngspice wrdata tables."""
+import math
+import os
+import re
+
+import numpy
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+VALUES = os.path.join(ROOT, "sizing", "values.tcl")
+
+
+def sizing(path=VALUES):
+    """The sizing's values by key, as the words that follow them."""
+    values = {}
+    with open(path) as handle:
+        for line in handle:
+            found = re.match(r"\s*set sizing\((\w+)\)\s+(\S+)\s*$", line)
+            if found:
+                values[found[1]] = found[2]
+    return values
+
+
+def number(values, key, where):
+    if key not in values:
+        raise ValueError(f"{where} has no {key}")
+    try:
+        value = float(values[key])
+    except ValueError:
+        raise ValueError(f"{where}: {key} = {values[key]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {key} = {values[key]!r} is not a finite number")
+    return value
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    with open(path) as handle:
+        lines = handle.read().strip().splitlines()
+    if len(lines) < 2:
+        raise ValueError(f"{path}: no rows")
+
+    header = lines[0].split()
+    rows = []
+    for line_number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(header):
+            raise ValueError(f"{path}: line {line_number} has {len(words)} columns where the header has {len(header)}")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise ValueError(f"{path}: line {line_number} holds a word that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise ValueError(f"{path}: line {line_number} holds a value that is not finite")
+        rows.append(row)
+
+    # the first column is the scale, a copy of the first vector
+    table = numpy.array(rows)
+    columns = {}
+    for index, name in enumerate(header[1:], 1):
+        columns[name] = table[:, index]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    return {name: columns[name] for name in names}
