@@ -30,22 +30,7 @@ def figures(table, lsb, full_scale):
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        values = records.sizing(argv[2]) if len(argv) == 3 else records.sizing()
-        lsb = records.number(values, "lsb_mv", "the sizing values") * 1e-3
-        full_scale = records.number(values, "vfs", "the sizing values")
-        result = figures(records.read_table(argv[1], COLUMNS), lsb, full_scale)
-    except (OSError, ValueError) as error:
-        print(f"droop.py: {error}", file=sys.stderr)
-        return 1
-    print(f"droop_lsb = {result['droop_lsb']:.6f}")
-    print(f"drift_mv = {result['drift_mv']:.6f}")
-    print(f"leak_na = {result['leak_na']:.6f}")
-    print(f"hold_ns = {result['hold_ns']:.3f}")
-    return 0
+    return records.post(argv, "droop.py", COLUMNS, figures, ["droop_lsb", "drift_mv", "leak_na", "hold_ns"])
 
 
 if __name__ == "__main__":

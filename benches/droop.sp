@@ -16,9 +16,10 @@ vn vinn 0 {vcm - vfs / 2}
 vtrk trk 0 pulse({vdd} 0 {t_hold} 0.2n 0.2n 1 2)
 
 * bottom plates step so that each top plate lands near mid-rail
-vbx botx 0 pulse(0 {(vcm - vfs / 2 - vcm) * gain} {t_move} 0.2n 0.2n 1 2)
+vbx botx 0 pulse(0 {-vfs / 2 * gain} {t_move} 0.2n 0.2n 1 2)
 vby boty 0 pulse(0 {(vfs / 2) * gain} {t_move} 0.2n 0.2n 1 2)
 
+* plates loaded by the array stand-in of load.spice, ideal in part
 xdut vinp vinn trk topx topy vdd vss th
 xlx topx botx vss plateload
 xly topy boty vss plateload

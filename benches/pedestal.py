@@ -22,31 +22,16 @@ def figures(table, lsb, full_scale):
         raise ValueError("no single level at mid-scale")
 
     result = {}
-    for prefix, name in (("th", "pedestal"), ("bare", "nodummy")):
+    for prefix, name, mid in (("th", "pedestal_lsb", "mid_mv"), ("bare", "nodummy_lsb", "nodummy_mid_mv")):
         x, y = table[f"{prefix}_x"], table[f"{prefix}_y"]
         steps = numpy.concatenate([x, y, x - y])
-        result[f"{name}_lsb"] = numpy.abs(steps).max() / lsb
-        result[f"{name}_mid_mv"] = x[middle[0]] * 1e3
+        result[name] = numpy.abs(steps).max() / lsb
+        result[mid] = x[middle[0]] * 1e3
     return result
 
 
 def main(argv):
-    if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
-        return 2
-    try:
-        values = records.sizing(argv[2]) if len(argv) == 3 else records.sizing()
-        lsb = records.number(values, "lsb_mv", "the sizing values") * 1e-3
-        full_scale = records.number(values, "vfs", "the sizing values")
-        result = figures(records.read_table(argv[1], COLUMNS), lsb, full_scale)
-    except (OSError, ValueError) as error:
-        print(f"pedestal.py: {error}", file=sys.stderr)
-        return 1
-    print(f"pedestal_lsb = {result['pedestal_lsb']:.4f}")
-    print(f"nodummy_lsb = {result['nodummy_lsb']:.4f}")
-    print(f"mid_mv = {result['pedestal_mid_mv']:.4f}")
-    print(f"nodummy_mid_mv = {result['nodummy_mid_mv']:.4f}")
-    return 0
+    return records.post(argv, "pedestal.py", COLUMNS, figures, ["pedestal_lsb", "nodummy_lsb", "mid_mv", "nodummy_mid_mv"])
 
 
 if __name__ == "__main__":

@@ -12,6 +12,7 @@ vp vinp 0 {vcm}
 vn vinn 0 {vcm}
 vtrk trk 0 pulse({vdd} 0 {t_hold} 0.2n 0.2n 1u 2u)
 
+* plates loaded by the array stand-in of load.spice, ideal in part
 xdut vinp vinn trk topx topy vdd vss th
 xlx topx vss vss plateload
 xly topy vss vss plateload

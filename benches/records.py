@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import sys
 
 import numpy
 
@@ -62,3 +63,21 @@ def read_table(path, names):
     if missing:
         raise ValueError(f"{path}: no column {', '.join(missing)}")
     return {name: columns[name] for name in names}
+
+
+def post(argv, name, columns, figures, printed):
+    """Main of a post script: TABLE [VALUES] in, the named figures out as 'name = value' lines."""
+    if len(argv) not in (2, 3):
+        print(f"usage: python3 benches/{name} TABLE [VALUES]", file=sys.stderr)
+        return 2
+    try:
+        values = sizing(argv[2]) if len(argv) == 3 else sizing()
+        lsb = number(values, "lsb_mv", "the sizing values") * 1e-3
+        full_scale = number(values, "vfs", "the sizing values")
+        result = figures(read_table(argv[1], columns), lsb, full_scale)
+    except (OSError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key in printed:
+        print(f"{key} = {result[key]:.6g}")
+    return 0

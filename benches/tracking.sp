@@ -14,6 +14,7 @@ vp vinp 0 sin({vcm} {amplitude} {fin})
 vn vinn 0 sin({vcm} {-amplitude} {fin})
 vtrk trk 0 pulse(0 {vdd} {period - t_track} 0.2n 0.2n {t_track - 0.4n} {period})
 
+* plates loaded by the array stand-in of load.spice, ideal in part
 xdut vinp vinn trk topx topy vdd vss th
 xlx topx vss vss plateload
 xly topy vss vss plateload

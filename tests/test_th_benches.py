@@ -40,7 +40,7 @@ def test_pedestal_of_the_bench_record():
     result = pedestal.figures(table("pedestal/tt/pedestal.txt", pedestal.COLUMNS), LSB, 1.8)
     assert result["pedestal_lsb"] == pytest.approx(0.026351 / LSB, rel=1e-6)
     assert result["nodummy_lsb"] == pytest.approx(0.04636153 / LSB, rel=1e-6)
-    assert result["pedestal_mid_mv"] == pytest.approx(-4.6953)
+    assert result["mid_mv"] == pytest.approx(-4.6953)
     assert result["nodummy_mid_mv"] == pytest.approx(8.1882)
 
 
@@ -155,3 +155,9 @@ def test_reader_refuses_missing_column(tmp_path):
     path.write_text(" a a b\n 1 1 2\n")
     with pytest.raises(ValueError, match="no column c"):
         records.read_table(path, ["b", "c"])
+
+
+@pytest.mark.parametrize("script", [pedestal, droop])
+def test_script_usage(script, capsys):
+    assert script.main(["x"]) == 2
+    assert capsys.readouterr().out == ""

@@ -20,9 +20,10 @@ return its name. `source sinter.tcl` inside Magic, started with the sky130A magi
 | `sinter::pair`, `sinter::mirror`, `sinter::caparray`, `sinter::block sar8` | | not built yet |
 
 Device sizes come from the sizing scripts in sizing/, which write sizing/values.tcl and
-doc/sizing.rst. The track-and-hold is described in doc/th.rst, the review findings and what covers
-them in doc/design_review.rst, and the CI time in doc/ci_budget.rst. Open items are listed in
-signoff/pending.
+doc/sizing.rst. The track-and-hold is described in doc/th.rst, with the results of its pedestal,
+tracking and droop benches (ngspice decks in benches/, run by signoff on the extracted cell). The
+review findings and what covers them are in doc/design_review.rst, and the CI time in
+doc/ci_budget.rst. Open items are listed in signoff/pending.
 
 ## Set-up and use
 
