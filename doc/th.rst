@@ -125,10 +125,13 @@ ff_hot   -5.2 / -8.3 / -11.2 / -17.1 / -39.0       -9.2 / -5.1 / +22.0 / +50.5 /
 
 Without dummies the plate rises by up to 50 mV where the PMOS of S2 carries most of the
 channel, as the estimate of doc/sizing.rst expects. The dummy of th removes that rise but takes
-back more than it cancels toward the top of the range, because S2 leaves less than half of its
-channel charge on the plate while S1 still holds the inner node at the input. The difference of
-the two plates cancels the common part (0.2 mV at mid-scale) and keeps the part that depends on the
-level, up to 42.7 mV at ff_cold. At ff_hot near 1.8 V the leakage of the early window adds to it.
+back more than S2 leaves toward the top of the range (at 1.8 V and tt, +39.2 mV without it and
+-26.4 mV with it). That fits S2 leaving less than half of its channel charge on the plate while S1
+still holds the inner node at the input, but no run has separated the two halves yet. The
+difference of the two plates cancels the common part (0.2 mV at mid-scale) and keeps the part that
+depends on the level, up to 42.7 mV at ff_cold. At 1.8 V, th_nodummy steps 19 mV less at ff_hot
+than at ff_cold, which fits the leakage of the early window pulling the plate down within the
+2.5 ns.
 The row waits for the redesign of th and the narrower full scale. Deleting the dummy
 (tests/faults/dummy_deleted.patch) raises the figure to the th_nodummy column, but the row is
 already missed, so signoff cannot count the fault as caught and it stands on signoff/pending.
