@@ -191,8 +191,8 @@ capacitor (rows 26 to 30).
        difference.
      - major
      - Tracking rule at LSB/8, plate rule as an INL per corner.
-     - The tracking bench measures the difference of the plates (57.8 dB at ss_cold, least). The
-       rule at LSB/8 in the sizing is not built yet.
+     - The tracking bench measures the difference of the plates (57.8 dB at ss_cold, least,
+       doc/th.rst). The rule at LSB/8 in the sizing is not built yet.
    * - 25
      - The CI table had no rows for the th benches.
      - major

@@ -708,15 +708,16 @@ proc sizer::pedestal_text {results} {
         }
     }
     if {[llength $missing] == 0} {
-        append words " The estimate exceeds 0.5 LSB at every corner, so the pedestal row catches the fault at each\
-            corner where the intact th passes."
+        append words " The estimate exceeds 0.5 LSB at every corner, so once the intact th meets the row at every\
+            corner, the fault fails it at each of them."
     } elseif {[llength $catching] == 0} {
         append words " The estimate stays under 0.5 LSB at every corner, so the pedestal row may not catch the fault."
     } else {
-        append words [format " The estimate exceeds 0.5 LSB at %s, so the pedestal row catches the fault at those corners\
-            where the intact th passes. At %s the estimate stays under the limit and the fault may pass." \
+        append words [format " The estimate exceeds 0.5 LSB at %s, so once the intact th meets the row at every\
+            corner, the fault fails it at those corners. At %s the estimate stays under the limit." \
             [series $catching] [series $missing]]
     }
+    append words " The fault counts as caught only when the intact th passes the row at every corner."
     append text [paragraph $words]
     append text "\n"
     return $text
