@@ -1,8 +1,11 @@
 * th: track-and-hold, both sides, with dummy switches
 .subckt th vinp vinn trk topx topy vdd vss
-* S2 clocks
-xinva trk vss vss vdd vdd trkb sky130_fd_sc_hd__inv_6
-xinvb trkb vss vss vdd vdd trkd sky130_fd_sc_hd__inv_6
+* S2 clocks, trkb and trkd of matched delay
+xprea trk vss vss vdd vdd tb1 sky130_fd_sc_hd__inv_2
+xpreb tb1 vss vss vdd vdd tb2 sky130_fd_sc_hd__inv_2
+xdrvb tb2 vss vss vdd vdd trkb sky130_fd_sc_hd__inv_16
+xpred trk vss vss vdd vdd td1 sky130_fd_sc_hd__inv_1
+xdrvd td1 vss vss vdd vdd trkd sky130_fd_sc_hd__inv_6
 * S1 clocks, delayed so that S1 opens after S2
 xdly trk vss vss vdd vdd trkl sky130_fd_sc_hd__clkdlybuf4s50_1
 xinvd trkl vss vss vdd vdd s1b sky130_fd_sc_hd__inv_6

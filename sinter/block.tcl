@@ -40,7 +40,7 @@ proc sinter::sizes {call path} {
         error "$call: $path sets no array sizing"
     }
     set needed {th_n_dev th_p_dev th_fingers th_s1_n_w th_s1_n_l th_s1_p_w th_s1_p_l th_s2_n_w th_s2_n_l
-        th_s2_p_w th_s2_p_l th_clamp_dev th_clamp_w th_clamp_l th_inv th_delay}
+        th_s2_p_w th_s2_p_l th_clamp_dev th_clamp_w th_clamp_l th_inv th_delay th_pre_b th_drive_b th_pre_d th_drive_d}
     foreach key $needed {
         if {![info exists sizing($key)]} {
             error "$call: $path lacks sizing($key)"
@@ -125,49 +125,65 @@ proc sinter::apart {columns pitch} {
     return 1
 }
 
-# Gap lists for a row of count cells: one to three taps in front of the first, up to three between cells.
+# Gap lists for a row of count cells: one or two taps in front of the first, up to two between cells.
 proc sinter::gapsets {count} {
-    set sets {1 2 3}
+    set sets {1 2}
     for {set index 1} {$index < $count} {incr index} {
-        set sets [concat {*}[lmap set $sets {lmap gap {0 1 2 3} {linsert $set end $gap}}]]
+        set sets [concat {*}[lmap set $sets {lmap gap {0 1 2} {linsert $set end $gap}}]]
     }
     return $sets
 }
 
-# The clock cells in two rows on a shared ground rail: the S2 chain (A, B) on top, the S1 chain
-# (delay buffer, D, E) below, and the clamp's inverter C at the end of either. Taps go at both ends
-# of a row and between cells wherever two columns up to the tracks would come too close. The
-# narrowest arrangement wins, then the one with fewest taps. The result holds the cells of each row
-# (top, bottom) as kind and x about the rows' left end, the links within rows, the pins that rise
-# on columns, the x of the trk, vdd and vss columns, and the width.
-proc sinter::clockrows {inverter delay tap} {
+# The clock cells in two rows on a shared ground rail, the lower one upside down. kinds maps each
+# kind of cell to its kit cell, its input (trk or the kind that drives it) and the clock line it
+# drives, if any. A cell takes its input by metal1 from the cell before it, or from the trk column
+# left of the rows when it is the first of its row; any other input rises on a column to its line's
+# track, as every output that drives a line does. Taps go at both ends of a row and between cells
+# wherever two columns would come too close. The narrowest arrangement wins, then the one with
+# fewest taps. The result holds the cells of each row (top, bottom) as kind and x about the rows'
+# left end, the links within rows, the kinds fed from the trk column, the pins that rise on
+# columns, the x of the trk, vdd and vss columns, and the width.
+proc sinter::clockrows {kinds layouts tap} {
     variable tapspan
     set span [u $tapspan]
     set step [dict get $tap width]
     # metal3 columns are 0.4 um wide and 0.3 um apart
     set pitch [u 0.7]
     set inlet [expr {-[u 0.55]}]
-    lassign [ends $inverter Y] in out
-    set offsets [dict create in [lindex $in 0] out [lindex $out 0]]
-    set drivers {B A D Dly E D C E}
-    set outputs {A trkb B trkd C clampg D s1b E s1}
+    set offsets {}
+    dict for {kind entry} $kinds {
+        lassign [dict get $entry ends] in out
+        dict set offsets $kind [dict create in [lindex $in 0] out [lindex $out 0]]
+    }
 
     set best ""
-    foreach layout {{{A B C} {Dly D E}} {{A B} {Dly D E C}}} {
-        # links and columns follow from the order in each row
+    foreach layout $layouts {
+        # links, feeds and columns follow from the order in each row
         set links {}
+        set fed {}
         set rising {}
+        set usable 1
         foreach order $layout {
             foreach kind $order previous [concat {{}} [lrange $order 0 end-1]] {
-                if {[dict exists $drivers $kind] && [dict get $drivers $kind] eq $previous} {
+                set input [dict get $kinds $kind input]
+                if {$input eq $previous} {
                     lappend links $previous $kind
-                } elseif {$kind eq "C"} {
-                    lappend rising C in s1
+                } elseif {$input eq "trk" && $previous eq ""} {
+                    lappend fed $kind
+                } elseif {$input eq "trk"} {
+                    lappend rising $kind in trk
+                } elseif {[dict get $kinds $input line] ne ""} {
+                    lappend rising $kind in [dict get $kinds $input line]
+                } else {
+                    set usable 0
                 }
-                if {[dict exists $outputs $kind]} {
-                    lappend rising $kind out [dict get $outputs $kind]
+                if {[dict get $kinds $kind line] ne ""} {
+                    lappend rising $kind out [dict get $kinds $kind line]
                 }
             }
+        }
+        if {!$usable} {
+            continue
         }
 
         set rows {}
@@ -187,7 +203,7 @@ proc sinter::clockrows {inverter delay tap} {
                     }
                     lappend cells $kind $x
                     set at($kind) $x
-                    incr x [dict get [expr {$kind eq "Dly" ? $delay : $inverter}] width]
+                    incr x [dict get $kinds $kind cell width]
                     set longest [expr {max($longest, $x - $run)}]
                 }
                 if {$longest > $span} {
@@ -199,8 +215,12 @@ proc sinter::clockrows {inverter delay tap} {
                 set taken {}
                 foreach {kind side net} $rising {
                     if {$kind in $order} {
-                        lappend taken $net [expr {$at($kind) + [dict get $offsets $side]}]
+                        lappend taken $net [expr {$at($kind) + [dict get $offsets $kind $side]}]
                     }
+                }
+                # a row whose own columns clash can pair with nothing
+                if {![apart [concat trk $inlet vdd [expr {$step / 2}] $taken] $pitch]} {
+                    continue
                 }
                 lappend options [dict create width $x cells $cells taps $taps columns $taken added [expr {[llength $taps] - 2}]]
             }
@@ -228,7 +248,7 @@ proc sinter::clockrows {inverter delay tap} {
                 }
                 if {$vss ne ""} {
                     set best [dict create width $width added $added top [dict get $top cells] bottom [dict get $bottom cells] \
-                        links $links rising $rising trk $inlet vdd [expr {$step / 2}] vss $vss]
+                        links $links fed $fed rising $rising trk $inlet vdd [expr {$step / 2}] vss $vss]
                 }
             }
         }
@@ -250,8 +270,10 @@ proc sinter::trackhold {cell values dummy} {
     set call sinter::block
     dict with values {}
 
-    if {![regexp {^sky130_fd_sc_hd__(clk)?inv_\d+$} $th_inv]} {
-        error "$call: sizing(th_inv) '$th_inv' is no sky130_fd_sc_hd inverter"
+    foreach key {th_inv th_pre_b th_drive_b th_pre_d th_drive_d} {
+        if {![regexp {^sky130_fd_sc_hd__(clk)?inv_\d+$} [set $key]]} {
+            error "$call: sizing($key) '[set $key]' is no sky130_fd_sc_hd inverter"
+        }
     }
     if {![regexp {^sky130_fd_sc_hd__(clkdlybuf4s\d+|dlygate4sd\d+|dlymetal6s\d+s)_\d+$} $th_delay]} {
         error "$call: sizing(th_delay) '$th_delay' is no sky130_fd_sc_hd delay buffer"
@@ -271,10 +293,26 @@ proc sinter::trackhold {cell values dummy} {
     set first [tgate -dummy none -w $th_s1_n_w -l $th_s1_n_l -pw $th_s1_p_w -pl $th_s1_p_l {*}$common]
     set second [tgate -dummy [expr {$dummy ? "half" : "none"}] -w $th_s2_n_w -l $th_s2_n_l -pw $th_s2_p_w -pl $th_s2_p_l {*}$common]
     set clamp [nswitch $th_clamp_dev $th_clamp_w $th_clamp_l $th_clamp_fingers]
-    set inverter [kitcell $th_inv]
-    set delay [kitcell $th_delay]
+    # clock cells: trkb and trkd from chains of matched delay, S1 and the clamp behind the delay buffer
+    set kinds {}
+    foreach {kind model input line} [list \
+        PB1 $th_pre_b trk "" PB2 $th_pre_b PB1 "" B $th_drive_b PB2 trkb \
+        PD $th_pre_d trk "" D $th_drive_d PD trkd \
+        Dly $th_delay trk "" S1B $th_inv Dly s1b S1 $th_inv S1B s1 C $th_inv S1 clampg] {
+        set kitcell [kitcell $model]
+        dict set kinds $kind [dict create model $model cell $kitcell input $input line $line \
+            ends [ends $kitcell [expr {$kind eq "Dly" ? "X" : "Y"}]]]
+    }
+    # PB1 PB2 B PD D on one row is left out: Magic's GDS output then writes nsdm pieces into th
+    # beside the tap before PD, which fail nsdm.1
+    set layouts {
+        {{PD D PB1 PB2 B} {Dly S1B S1 C}}
+        {{PB1 PB2 B C} {Dly S1B S1 PD D}}
+        {{PB1 PB2 B} {PD D Dly S1B S1 C}}
+        {{PB1 PB2 B} {Dly S1B S1 C PD D}}
+    }
     set tap [kitcell $tapcell]
-    set rows [clockrows $inverter $delay $tap]
+    set rows [clockrows $kinds $layouts $tap]
 
     start $cell
     set gap [u 1.5]
@@ -318,15 +356,14 @@ proc sinter::trackhold {cell values dummy} {
     # clock rows on a shared ground rail, the lower one upside down
     set rowy [expr {$height - [u 3.0]}]
     set rowheight [dict get $tap height]
-    set terminals [dict create inverter [ends $inverter Y] delay [ends $delay X]]
     foreach row {top bottom} orientation {"" v} sign {1 -1} {
         foreach {kind x} [dict get $rows $row] {
-            set model [dict get {tap tap Dly delay A inverter B inverter C inverter D inverter E inverter} $kind]
-            place [dict get [list tap $tapcell delay $th_delay inverter $th_inv] $model] [expr {$rowx + $x}] $rowy $orientation
-            if {$model eq "tap"} {
+            if {$kind eq "tap"} {
+                place $tapcell [expr {$rowx + $x}] $rowy $orientation
                 continue
             }
-            foreach side {in out} place [dict get $terminals $model] {
+            place [dict get $kinds $kind model] [expr {$rowx + $x}] $rowy $orientation
+            foreach side {in out} place [dict get $kinds $kind ends] {
                 lassign $place px py
                 set pin($kind,$side) [list [expr {$rowx + $x + $px}] [expr {$rowy + $sign * $py}]]
             }
@@ -336,13 +373,18 @@ proc sinter::trackhold {cell values dummy} {
 
     # trk reaches the first cell of each row from a column left of the rows
     set outside [expr {$rowx + [dict get $rows trk]}]
-    foreach kind {A Dly} {
+    set heights {}
+    foreach kind [dict get $rows fed] {
         lassign $pin($kind,in) inx iny
         via mcon $inx $iny
         wire m1 $link $outside $iny $inx $iny
+        lappend heights $iny
     }
-    set upper [lindex $pin(A,in) 1]
-    wire m1 $link $outside [lindex $pin(Dly,in) 1] $outside $upper
+    set heights [lsort -integer $heights]
+    set upper [lindex $heights end]
+    if {[llength $heights] > 1} {
+        wire m1 $link $outside [lindex $heights 0] $outside $upper
+    }
     stack m1 m3 $outside $upper
     lappend columns trk $outside $upper
 
@@ -377,6 +419,9 @@ proc sinter::trackhold {cell values dummy} {
     # the two inner nodes stay on their own sides and share a level
     set pitch [u 0.8]
     set levels {vss vdd {midx midy} trkb trkd s1b s1 clampg}
+    if {"trk" in [lmap {kind side net} [dict get $rows rising] {set net}]} {
+        lappend levels trk
+    }
     set tracks [concat {*}$levels]
     set level [expr {$height + [u 0.9]}]
     foreach nets $levels {
@@ -386,7 +431,16 @@ proc sinter::trackhold {cell values dummy} {
         set level [expr {$level + $pitch}]
     }
     foreach {net cx cy} $columns {
-        if {[info exists y($net)]} {
+        if {$net eq "trk" && $cx == $outside} {
+            # the port column of trk carries the pin and goes on up to the trk track, if there is one
+            set ends($net) [list $cx [expr {$height + [u 0.5]}]]
+            set end [lindex $ends($net) 1]
+            if {[info exists y($net)]} {
+                set end [expr {$y($net) + [u 0.25]}]
+                via via3 $cx $y($net)
+                lappend reach($net) $cx
+            }
+        } elseif {[info exists y($net)]} {
             set end [expr {$y($net) + [u 0.25]}]
             via via3 $cx $y($net)
             lappend reach($net) $cx

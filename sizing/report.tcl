@@ -166,6 +166,10 @@ proc sizer::write_values {path results} {
         th_clamp_l [dict get $design clamp_l] \
         th_clamp_fingers 1 \
         th_inv sky130_fd_sc_hd__[dict get $results clock chosen] \
+        th_pre_b sky130_fd_sc_hd__[dict get $results drivers pre_b] \
+        th_drive_b sky130_fd_sc_hd__[lindex [dict get $results drivers chosen] 0] \
+        th_pre_d sky130_fd_sc_hd__[dict get $results drivers pre_d] \
+        th_drive_d sky130_fd_sc_hd__[lindex [dict get $results drivers chosen] 1] \
         th_delay sky130_fd_sc_hd__clkdlybuf4s50_1 \
         unit_nom_ff [format %.3f [expr {[dict get $capacitance nom unit] * 1e15}]] \
         unit_high_ff [format %.3f [expr {[dict get $capacitance high unit] * 1e15}]] \
@@ -187,6 +191,7 @@ proc sizer::write_values {path results} {
         tau_spread_ns [format %.3f [expr {$tau_worst * 1e9}]] \
         sndr_track_min_db [format %.1f $sndr_least] \
         droop_mv [format %.3f [expr {max([dict get $results droop_low], [dict get $results droop_high]) * 1e3}]] \
+        skew_hold_ps [format %.0f [expr {[dict get $results drivers worst] * 1e12}]] \
         early_drift_mv [format %.1f [expr {[dict get $results transient ff_hot drift] * 1e3}]] \
         pedestal_hand_mv [format %.2f [expr {[dict get $results pedestal tt step] * 1e3}]] \
         hold_input_current_ua [format %.1f [expr {[dict get $results input_current] * 1e6}]]]
@@ -565,6 +570,8 @@ proc sizer::document {results verdicts} {
     append text [rst_table {Cell "slower edge (ns)"} $rows]
     append text "\n"
 
+    append text [drivers_text $results]
+
     # pedestal estimate
     append text [pedestal_text $results]
 
@@ -619,6 +626,39 @@ proc sizer::pedestal_estimate {results} {
             load $load step $step]
     }
     return $estimate
+}
+
+proc sizer::drivers_text {results} {
+    variable corner_order
+    set drivers [dict get $results drivers]
+    lassign [dict get $drivers chosen] final_b final_d
+    set text "Matched gate lines\n------------------\n\n"
+    append text "The S2 PMOS and the dummy NMOS hang on trkb, the S2 NMOS and the dummy PMOS on trkd, and the hold\n"
+    append text "edge must reach both lines together, because the dummy only takes back the charge that S2 releases\n"
+    append text "while the two switch at once. trkb comes from trk through two sky130_fd_sc_hd__[dict get $drivers pre_b]\n"
+    append text "inverters and a final inverter, trkd through one sky130_fd_sc_hd__[dict get $drivers pre_d] and a final\n"
+    append text "inverter, so the rising edge of trkb and the falling edge of trkd have matched delays. trkb carries\n"
+    append text "the heavier load and rises through a PMOS, so its final inverter is the larger. Each pair of final\n"
+    append text "inverters drives the gates of both sides at every corner (decks drivers_CORNER.sp), and the pair with\n"
+    append text "the least worst skew at the hold edge is taken. Skew is the 50 % crossing of trkd less that of trkb,\n"
+    append text "in ps, at the hold edge and then at the start of tracking.\n\n"
+    set header [list "trkb, trkd"]
+    foreach corner $corner_order {
+        lappend header $corner
+    }
+    set rows {}
+    dict for {pair corners} [dict get $drivers skews] {
+        set row [list [join $pair ", "]]
+        foreach corner $corner_order {
+            set figures [dict get $corners $corner]
+            lappend row [format "%+.0f / %+.0f" [expr {[dict get $figures hold] * 1e12}] [expr {[dict get $figures track] * 1e12}]]
+        }
+        lappend rows $row
+    }
+    append text [rst_table $header $rows]
+    append text [format "\nsky130_fd_sc_hd__%s drives trkb and sky130_fd_sc_hd__%s drives trkd, with at most %.0f ps of\nskew at the hold edge.\n\n" \
+        $final_b $final_d [expr {[dict get $drivers worst] * 1e12}]]
+    return $text
 }
 
 proc sizer::pedestal_text {results} {

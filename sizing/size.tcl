@@ -242,6 +242,17 @@ proc sizer::main {arguments} {
     }
     dict set results clock [dict create edges $edges chosen $chosen]
 
+    # matched S2 gate lines
+    set finals {}
+    foreach final_b {inv_12 inv_16} {
+        foreach final_d {inv_4 inv_6 inv_8} {
+            lappend finals [list $final_b $final_d]
+        }
+    }
+    set skews [run_drivers $folder $corners $kitinfo $design inv_2 inv_1 $finals]
+    lassign [matched_drivers $skews] pair worst
+    dict set results drivers [dict create pre_b inv_2 pre_d inv_1 skews $skews chosen $pair worst $worst]
+
     # charge at mid-scale for the pedestal estimate
     dict set results pedestal_ops $final_ops
 

@@ -383,6 +383,84 @@ proc sizer::run_clock {folder corners corner kitinfo design cells} {
     return $result
 }
 
+# hold-edge skew of the two S2 gate lines at every corner, for each pair of final inverters: trkb comes
+# through two pre-stages and its final inverter, trkd through one pre-stage and its final inverter
+proc sizer::run_drivers {folder corners kitinfo design pre_b pre_d finals} {
+    variable corner_order
+    set fingers [dict get $design fingers]
+    set decks {}
+    foreach corner $corner_order {
+        set lines {}
+        set measures {}
+        set index 0
+        foreach pair $finals {
+            lassign $pair final_b final_d
+            set tag c$index
+            lappend lines "x${tag}_b1 in vss vss vdd vdd b1_$tag sky130_fd_sc_hd__$pre_b"
+            lappend lines "x${tag}_b2 b1_$tag vss vss vdd vdd b2_$tag sky130_fd_sc_hd__$pre_b"
+            lappend lines "x${tag}_b b2_$tag vss vss vdd vdd trkb_$tag sky130_fd_sc_hd__$final_b"
+            lappend lines "x${tag}_d1 in vss vss vdd vdd d1_$tag sky130_fd_sc_hd__$pre_d"
+            lappend lines "x${tag}_d d1_$tag vss vss vdd vdd trkd_$tag sky130_fd_sc_hd__$final_d"
+            # both sides: S2 and its dummy on each line
+            foreach side {x y} {
+                lappend lines [device xs2p_${tag}_$side mid trkb_$tag top vdd \
+                    [dict get $design p_dev] [dict get $design s2_p_w] [dict get $design s2_p_l] $fingers]
+                lappend lines [device xdn_${tag}_$side top trkb_$tag top vss \
+                    [dict get $design n_dev] [expr {[dict get $design s2_n_w] / 2.0}] [dict get $design s2_n_l] $fingers]
+                lappend lines [device xs2n_${tag}_$side mid trkd_$tag top vss \
+                    [dict get $design n_dev] [dict get $design s2_n_w] [dict get $design s2_n_l] $fingers]
+                lappend lines [device xdp_${tag}_$side top trkd_$tag top vdd \
+                    [dict get $design p_dev] [expr {[dict get $design s2_p_w] / 2.0}] [dict get $design s2_p_l] $fingers]
+            }
+            # the first edge of in starts tracking, the second is the hold edge
+            lappend measures ".meas tran hold_b_$tag when v(trkb_$tag)=0.9 rise=1"
+            lappend measures ".meas tran hold_d_$tag when v(trkd_$tag)=0.9 fall=1"
+            lappend measures ".meas tran track_b_$tag when v(trkb_$tag)=0.9 fall=1"
+            lappend measures ".meas tran track_d_$tag when v(trkd_$tag)=0.9 rise=1"
+            incr index
+        }
+        lappend lines "vmid mid 0 0.9" "vtop top 0 0.9"
+        set deck drivers_$corner.sp
+        write_file [file join $folder $deck] [template clock.sp [concat [corner_substitutions $folder $corner $corners] \
+            [list @CELLS@ [dict get $kitinfo cells] @DEVICES@ [join $lines \n] @MEASURES@ [join $measures \n]]]]
+        lappend decks $deck
+    }
+    set texts [run_decks $folder $decks]
+    set result [dict create]
+    foreach corner $corner_order {
+        set deck drivers_$corner.sp
+        set values [read_values [dict get $texts $deck]]
+        set index 0
+        foreach pair $finals {
+            set tag c$index
+            dict set result $pair $corner [dict create \
+                hold [expr {[value $values hold_d_$tag $deck] - [value $values hold_b_$tag $deck]}] \
+                track [expr {[value $values track_d_$tag $deck] - [value $values track_b_$tag $deck]}]]
+            incr index
+        }
+    }
+    return $result
+}
+
+# the pair of final inverters whose worst hold-edge skew over the corners is least
+proc sizer::matched_drivers {skews} {
+    set best ""
+    dict for {pair corners} $skews {
+        set worst 0.0
+        dict for {corner figures} $corners {
+            set worst [expr {max($worst, abs([dict get $figures hold]))}]
+        }
+        if {$best eq "" || $worst < $least} {
+            set best $pair
+            set least $worst
+        }
+    }
+    if {$best eq ""} {
+        error "no driver pair to choose from"
+    }
+    return [list $best $least]
+}
+
 # square law at the worst point, thesis section 4.1.2, with the op point's threshold and the model's mobility
 proc sizer::square_law_check {op design celsius} {
     set values [dict get $op values]

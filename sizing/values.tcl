@@ -23,6 +23,10 @@ set sizing(th_clamp_w) 0.53
 set sizing(th_clamp_l) 0.15
 set sizing(th_clamp_fingers) 1
 set sizing(th_inv) sky130_fd_sc_hd__inv_6
+set sizing(th_pre_b) sky130_fd_sc_hd__inv_2
+set sizing(th_drive_b) sky130_fd_sc_hd__inv_16
+set sizing(th_pre_d) sky130_fd_sc_hd__inv_1
+set sizing(th_drive_d) sky130_fd_sc_hd__inv_6
 set sizing(th_delay) sky130_fd_sc_hd__clkdlybuf4s50_1
 set sizing(unit_nom_ff) 4.205
 set sizing(unit_high_ff) 5.323
@@ -44,6 +48,7 @@ set sizing(tau_spread_max_ns) 0.744
 set sizing(tau_spread_ns) 0.644
 set sizing(sndr_track_min_db) 58.2
 set sizing(droop_mv) 0.339
+set sizing(skew_hold_ps) 27
 set sizing(early_drift_mv) 37.4
 set sizing(pedestal_hand_mv) 15.76
 set sizing(hold_input_current_ua) 45.7

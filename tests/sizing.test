@@ -341,6 +341,36 @@ test deck-broken {a deck naming a model the kit lacks fails} -body {
     sizer::run_decks $folder broken.sp
 } -returnCodes error -match glob -result {ngspice failed on *broken.sp*}
 
+# matched gate lines
+proc skews {pairs} {
+    set result {}
+    foreach {pair tt ff} $pairs {
+        dict set result $pair tt [dict create hold $tt track 0]
+        dict set result $pair ff_hot [dict create hold $ff track 0]
+    }
+    return $result
+}
+
+test drivers-least {the pair with the least worst skew wins, in either order} -body {
+    list [sizer::matched_drivers [skews {{inv_12 inv_4} 10e-12 -30e-12 {inv_16 inv_6} 20e-12 25e-12}]] \
+        [sizer::matched_drivers [skews {{inv_16 inv_6} 20e-12 25e-12 {inv_12 inv_4} 10e-12 -30e-12}]]
+} -result {{{inv_16 inv_6} 2.5e-11} {{inv_16 inv_6} 2.5e-11}}
+
+test drivers-sign {a negative skew counts by its size} -body {
+    lindex [sizer::matched_drivers [skews {{inv_12 inv_4} -40e-12 1e-12 {inv_16 inv_6} 39e-12 1e-12}]] 0
+} -result {inv_16 inv_6}
+
+test drivers-none {no pair to choose from is an error} -body {
+    sizer::matched_drivers {}
+} -returnCodes error -result {no driver pair to choose from}
+
+test drivers-values {sizing/values.tcl names the four S2 line inverters and the worst skew} -body {
+    source [file join $root sizing values.tcl]
+    list [regexp {^sky130_fd_sc_hd__inv_\d+$} $sizing(th_pre_b)] [regexp {^sky130_fd_sc_hd__inv_\d+$} $sizing(th_drive_b)] \
+        [regexp {^sky130_fd_sc_hd__inv_\d+$} $sizing(th_pre_d)] [regexp {^sky130_fd_sc_hd__inv_\d+$} $sizing(th_drive_d)] \
+        [string is double -strict $sizing(skew_hold_ps)]
+} -result {1 1 1 1 1}
+
 # square law against one sweep of the sized switch, at its worst point
 test square-law {the swept R_on at its worst point agrees with the square law within a factor of 2} -body {
     source [file join $root sizing values.tcl]

@@ -15,3 +15,7 @@ set sizing(th_clamp_l) 0.15
 set sizing(th_inv) sky130_fd_sc_hd__inv_2
 set sizing(th_dummy_n_w) 1.2
 set sizing(th_dummy_n_l) 0.15
+set sizing(th_pre_b) sky130_fd_sc_hd__inv_2
+set sizing(th_drive_b) sky130_fd_sc_hd__inv_16
+set sizing(th_pre_d) sky130_fd_sc_hd__inv_1
+set sizing(th_drive_d) sky130_fd_sc_hd__inv_6

@@ -12,3 +12,7 @@ set sizing(th_s2_p_l) 0.35
 set sizing(th_clamp_dev) nfet_01v8
 set sizing(th_clamp_w) 0.42
 set sizing(th_clamp_l) 0.15
+set sizing(th_pre_b) sky130_fd_sc_hd__inv_2
+set sizing(th_drive_b) sky130_fd_sc_hd__inv_16
+set sizing(th_pre_d) sky130_fd_sc_hd__inv_1
+set sizing(th_drive_d) sky130_fd_sc_hd__inv_6
