@@ -151,6 +151,139 @@ VDD/2, times 318 ns over the sizing's ff load (array and parasitics, 1.018 pF). 
 estimate assumes that half of each S2 channel reaches the plate, and the bench finds about half
 of that, so the agreement within a factor of 2 is narrow.
 
+Held
+~~~~
+
+The held bench (benches/held.sp) drives the extracted th through trk alone, so the sampling
+instant is set by the cell's own clock cells. Load and input are those of the tracking bench: the
+array stand-in and a -1 dBFS sine at 15/32 of 2 MS/s, with 125 ns of tracking in every 500 ns.
+At each of 32 hold edges the plate difference is recorded 20.8 ns after the edge, where the first
+DAC move of the clock plan comes, and 0.3 ns before the edge, as in the tracking bench.
+The drift of each plate is read from 2 ns after the hold edge to the first DAC move. The run is
+then repeated at 0 dBFS (vfs/2 a side, so the plates reach 0 V and 1.8 V), and only its drifts
+are kept. benches/held.py gives the SNDR of the samples at the first DAC move (held.sndr_db,
+against a project row of 53 dB at every corner) and, at each level, the drift of largest
+magnitude on either plate with its sign (held.drift_mv and held.drift_fs_mv, and both in LSB).
+The deck reaches th only through its ports, so the figures follow any change to the clock cells.
+
+The figures below are from ``signoff sim signoff/sar8.toml held --corner CORNER`` at each corner
+(drift in mV, in LSB in parentheses).
+
+=======  ===========================  ==============  ==============
+Corner   held SNDR (limit 53 dB)      drift, -1 dBFS  drift, 0 dBFS
+=======  ===========================  ==============  ==============
+tt       51.2                         -1.11 (0.08)    -1.79 (0.13)
+ss_cold  53.1                         -3.44 (0.24)    -4.22 (0.30)
+ss_hot   53.6                         -4.67 (0.33)    -10.31 (0.73)
+ff_cold  47.2                         -0.06 (0.004)   -0.10 (0.007)
+ff_hot   40.9                         -27.02 (1.92)   -89.33 (6.35)
+=======  ===========================  ==============  ==============
+
+The row is met at ss_cold and ss_hot and missed at tt, ff_cold and ff_hot. At ff_hot the plate
+sampled highest loses 27 mV before the first DAC move at -1 dBFS and 89 mV at 0 dBFS, which is the
+leakage of the early window (see Known weakness). At ff_cold the drift stays under 0.1 mV, so the
+47.2 dB there comes from the part of the pedestal that depends on the level, which the pedestal
+bench also finds largest at the ff corners. At ss_cold the leakage is small, yet the drift still
+grows with the sampled level. The slower clock cells at the ss corners open S1 and close the clamp
+later, so the plate still follows the inner node 2 ns after the hold edge, and part of that drift
+is the end of the hold transient. The held sample includes it in every case. The row waits for
+the equal-edge drivers and the narrower full scale.
+
+The column at the hold edge reproduces the tracking bench. On the runs above and on
+``signoff sim signoff/sar8.toml tracking --corner CORNER``, its SNDR equals tracking.sndr_db to
+within 0.01 dB at every corner (67.20 dB at tt, 75.44 dB at ff_hot). ``python3
+benches/crosscheck.py`` repeats this comparison at tt and ff_hot after every sign-off run in CI
+and requires agreement within 1 dB.
+
+Plate
+~~~~~
+
+The dummy of each side stays on for the whole conversion, so its channel is a capacitance on the
+top plate that depends on the plate voltage. The plate bench (benches/plate.sp) holds the
+extracted th in hold, with trk at 0 V and both inputs and topy at VDD/2, and sweeps a source on
+topx from 0 V to VDD in 37 points (181 in the long form, the deck's ``points`` parameter). At each
+point an AC analysis at 10 MHz gives the plate capacitance from the imaginary part of the source
+current, C = Im(I)/(2 pi f). The real part is the leakage conductance of S2, which at ff_hot
+reaches 343 uS at 1.8 V, five times the capacitive part. It is written to the table but never
+enters the curve, because integrating a current that includes it counts leakage as charge. The
+plate carries the array stand-in, and a second stand-in in the same deck is swept alone, so that
+th's own part is the difference of the two.
+
+benches/plate.py integrates the capacitance into the hold-state charge-voltage curve Q(v) and
+writes plate_curve.txt into the run folder for the linearity loop, with the columns below.
+
+=========  ========================================
+Column     Content
+=========  ========================================
+voltage    plate voltage (V)
+c_plate    capacitance of the whole plate (F)
+c_th       capacitance of th alone (F)
+charge     charge of the whole plate from 0 V (C)
+=========  ========================================
+
+The figure models an otherwise ideal 8-bit converter whose two plates follow that curve. X is
+sampled at VDD/2 + vd/2 and Y at VDD/2 - vd/2, and the DAC moves equal and opposite charges onto
+them. A transition lies where the plates meet, which is where the moved charge equals
+(Q(VDD/2 + vd/2) - Q(VDD/2 - vd/2))/2, and the 255 charges are evenly spaced over the sized input
+range of ±sizing(vfs). plate.inl_lsb is the largest INL against the line through the first and
+last transition, in the LSB of that line. plate.swing_pct is the largest minus the least
+capacitance over the plate voltages that the range reaches, as a share of the capacitance at VDD/2.
+Note that a capacitance which changes linearly with the plate voltage cancels between the two
+plates and gives no INL. So does a step at VDD/2, while a step halfway between VDD/2 and a rail
+does the most harm.
+
+A 6 % step at 0.45 V on the rail-to-rail range gives 0.910 LSB by hand. For vd between -0.9 V
+and 0.9 V both plates lie above the step, and the moved charge rises by 0.53 C0 per volt of vd.
+Beyond that one plate lies below it, and the charge rises by 0.515 C0 per volt. Transition 255
+then falls at 1.7857 V, the endpoint LSB is 14.061 mV, and transition 193, next to the knee,
+lies 12.80 mV from the endpoint line. The first-order estimate, vfs times the step over 8, gives
+13.5 mV (0.96 LSB). It is larger because it leaves the larger capacitance above the step out of
+the gain. The bench's 37 points spread such a sharp step over 50 mV and read 0.86 LSB on it. The measured curves change
+over a few hundred mV, and at ff_hot the 181-point sweep gives 0.5631 LSB against 0.5640 LSB from
+37 points. The same run at 1 MHz and 100 MHz gives 0.5639 LSB and 0.5636 LSB.
+
+The figures below are from ``signoff sim signoff/sar8.toml plate --corner CORNER`` at each corner.
+The capacitances are read at VDD/2.
+
+=======  ==========================  =========  ===========  ==============
+Corner   INL, LSB (limit 0.25 LSB)   swing (%)  plate (pF)   th alone (fF)
+=======  ==========================  =========  ===========  ==============
+tt       0.432                       6.38       1.282        131.4
+ss_cold  0.061                       5.19       1.550        113.6
+ss_hot   0.335                       5.41       1.572        135.1
+ff_cold  0.593                       7.60       1.039        128.9
+ff_hot   0.564                       8.08       1.044        133.3
+=======  ==========================  =========  ===========  ==============
+
+The row is met at ss_cold and missed at the four other corners. th alone adds 63 fF to 71 fF at
+0 V and 142 fF to 156 fF at 1.8 V. Most of the rise is the dummy PMOS turning on, and the curve is
+steepest near 0.63 V at tt and ff_cold, 0.58 V at ss_hot, 0.38 V at ff_hot and 0.88 V at
+ss_cold. At ss_cold the rise sits at VDD/2, which is why that corner passes. The row waits for the
+smaller S2 and dummy of the redesign.
+
+Three figures were compared with a second calculation (``python3 benches/crosscheck.py``, on the
+plate table of the tt run above). The operating-point capacitances come from an op run of the
+schematic (benches/plate_op.sp, cells/th.spice at tt with the plate at VDD/2). For each device
+with its drain or source on topx they add the intrinsic and overlap capacitances and the junction
+capacitance of the terminals on the plate: 2.9 fF for the S2 NMOS, 7.1 fF for the S2 PMOS,
+10.0 fF for the dummy NMOS and 67.9 fF for the dummy PMOS. The load is the stand-in from the
+sizing (256 units and the allowances, 1150.3 fF at tt). The step is read from 0 V, where the dummy
+PMOS has no gate drive, to VDD/2, where it is 0.39 V above its threshold of 0.513 V, and W L Cox
+uses 20.64 um by 0.35 um and the model's oxide of 4.23 nm (8.16 fF/um2).
+
+===========================================  ==========  ============  =====
+Figure (tt)                                  Bench (fF)  Second (fF)   Ratio
+===========================================  ==========  ============  =====
+whole plate at VDD/2, against op and load    1281.7      1238.3        1.04
+th alone at VDD/2, against op                131.4       87.9          1.49
+step from 0 V to VDD/2, against W L Cox      64.2        59.0          1.09
+===========================================  ==========  ============  =====
+
+All three agree within the factor of 2 that the cross-check allows. The whole plate is mostly the
+stand-in, so only the second line tests th. The extracted th holds half as much again as the
+schematic, because the extracted devices carry their drawn diffusion and topx its wiring, while
+the schematic devices have no drain or source area.
+
 Known weakness
 --------------
 

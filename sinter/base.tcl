@@ -39,12 +39,15 @@ proc sinter::choice {call option value accepted} {
     return $value
 }
 
-proc sinter::length {call option value least} {
-    if {![string is double -strict $value]} {
+proc sinter::length {call option value least {most ""}} {
+    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
         error "$call: $option must be a length in um, got '$value'"
     }
     if {$value < $least - 1e-9} {
         error "$call: $option $value is under the kit minimum of $least um"
+    }
+    if {$most ne "" && $value > $most + 1e-9} {
+        error "$call: $option $value is over the maximum of [format %g $most] um"
     }
     # half of every drawn length lands on the 0.005 um grid
     if {abs(round($value * 100.0) - $value * 100.0) > 1e-6} {
@@ -231,7 +234,7 @@ proc sinter::mark {order places} {
     }
 }
 
-# A cell that holds one instance of inner at the origin and labels its ports.
+# A cell that holds one instance of inner at the origin and labels its ports, every piece of each.
 proc sinter::expose {inner cell {order ""}} {
     if {![exists $inner]} {
         error "sinter::expose: no cell '$inner'"
@@ -247,8 +250,19 @@ proc sinter::expose {inner cell {order ""}} {
         start $cell
         place $inner 0 0
         mark $order $places
+        # a port can lie in pieces that only the level above joins, such as an n ring beside the
+        # cell's own vdd, so each piece gets its label
+        set number 0
         foreach name $order {
-            pin $cell $name {*}[lindex [dict get $places $name] 0]
+            incr number
+            foreach place [lrange [dict get $places $name] 1 end] {
+                rect {*}$place
+                label $name c [lindex $place 0]
+                port make $number
+            }
+            foreach place [dict get $places $name] {
+                pin $cell $name {*}$place
+            }
         }
         set cell
     }

@@ -6,9 +6,33 @@ proc build_cells {} {
     source [file join [file dirname [file normalize [info script]]] .. sinter.tcl]
     drc off
 
+    set ports {a b clk clkb vdd vss}
     set gate [sinter::tgate -dummy half -w 1]
-    set tops [list [sinter::expose $gate ex_tgate {a b clk clkb vdd vss}]]
-    lappend tops [sinter::expose [sinter::ring -type p -around $gate] ex_ring {a b clk clkb vdd vss}]
+    set tops [list [sinter::expose $gate ex_tgate $ports]]
+    lappend tops [sinter::expose [sinter::ring -type p -around $gate] ex_ring $ports]
+    lappend tops [sinter::expose [sinter::tgate -dummy none -w 1] ex_tgate_nodummy $ports]
+
+    # parameter corners, each judged by signoff as a cell of its own
+    foreach {name call} {
+        tgate_narrow_long_svt {sinter::tgate -dummy none -w 0.52 -dev svt -fingers 1 -l 0.5}
+        tgate_narrow_long_lvt {sinter::tgate -dummy none -w 0.52 -dev lvt -fingers 1 -l 1}
+        tgate_lvt_three_fingers {sinter::tgate -dummy half -w 10.32 -dev lvt -fingers 3 -l 0.5}
+        tgate_smallest {sinter::tgate -dummy none -w 0.42 -pw 0.42}
+        tgate_widest {sinter::tgate -dummy half -w 104 -pw 104 -fingers 8}
+        tgate_long {sinter::tgate -dummy half -w 1.68 -pw 1.68 -l 29 -pl 29 -dev lvt -fingers 2}
+    } {
+        set corner($name) [{*}$call]
+        lappend tops [sinter::expose $corner($name) $name $ports]
+    }
+    foreach {name type around} {
+        ring_p_smallest p tgate_smallest
+        ring_p_long p tgate_long
+        ring_n_smallest n tgate_smallest
+        ring_n_widest n tgate_widest
+    } {
+        lappend tops [sinter::expose [sinter::ring -type $type -around $corner($around)] $name $ports]
+    }
+
     lappend tops [sinter::block th] [sinter::block th_nodummy]
 
     file mkdir build/mag build/gds

@@ -48,17 +48,30 @@ proc sinter::measure {cell} {
     close $channel
     file delete -force $folder
 
+    # Magic writes the file in lambda, or in lambda/2 with "magscale 1 2" where the device needs the
+    # finer grid, so every rectangle is scaled to internal units here
+    lassign [tech lambda] lambda internal
+    set scale [expr {$internal / $lambda}]
     set layer ""
     set diffusion {}
     set gates {}
     foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {$internal * $numerator / double($lambda * $denominator)}]
+            if {$scale != round($scale)} {
+                error "sinter: $cell was saved at magscale $numerator $denominator, off the internal grid"
+            }
+            set scale [expr {int($scale)}]
+            continue
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            set box [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
             switch -- $layer {
-                ndiffc - pdiffc { lappend diffusion [list $x1 $y1 $x2 $y2] }
-                polycont { lappend gates [list $x1 $y1 $x2 $y2] }
+                ndiffc - pdiffc { lappend diffusion $box }
+                polycont { lappend gates $box }
             }
         }
     }

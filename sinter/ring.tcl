@@ -1,10 +1,4 @@
-namespace eval sinter {
-    # Magic's device types that are NMOS in the substrate
-    variable nmos {nmos scnmos npd npass nnmos mvnmos mvnnmos mvnmosesd nmoslvt nsonos}
-}
-
 proc sinter::ring {args} {
-    variable nmos
     set call sinter::ring
     set given [options $call {-type "" -around ""} $args]
     dict with given {}
@@ -18,9 +12,6 @@ proc sinter::ring {args} {
     }
     if {![exists ${-around}]} {
         error "$call: -around names no cell of this session: '${-around}'"
-    }
-    if {${-type} eq "n" && [holds ${-around} $nmos]} {
-        error "$call: -type n cannot enclose ${-around}, which holds NMOS devices in the substrate; accepted for it: -type p"
     }
 
     set cell ring_${-type}_${-around}
@@ -39,22 +30,6 @@ proc sinter::ring {args} {
         pin $cell [expr {${-type} eq "p" ? "vss" : "vdd"}] {*}[dict get $sides pin]
         set cell
     }
-}
-
-# Whether any paint of the given Magic types lies anywhere in cell's hierarchy.
-proc sinter::holds {cell types} {
-    set shown [cellname list window]
-    set grid [grid_internal]
-    load $cell
-    select top cell
-    expand
-    select clear
-    select area [join $types ,]
-    set found [lindex [what -list] 0]
-    select clear
-    load $shown
-    grid_restore $grid
-    return [expr {[llength $found] > 0}]
 }
 
 # Paints a closed tap ring in the edit cell around the box x1 y1 x2 y2. A p ring is substrate tap,

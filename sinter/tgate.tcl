@@ -1,8 +1,14 @@
 namespace eval sinter {
-    # a finger must hold both source and drain buses: two vias of 0.26 um, 0.14 um apart, 0.03 um inside
     # with more than one finger, a finger must hold both source and drain buses:
     # two vias of 0.26 um, 0.14 um apart and 0.03 um inside its ends
     variable busroom 0.72
+    # every diffusion must lie within 15 um of a tap contact (LU.2, LU.3), and each row has its tap
+    # strip on one side only; with a dummy, the PMOS row has a second gate rail between its fingers
+    # and its tap, and its fingers reach that limit at 13.4 um
+    variable widest 13.0
+    # the kit's own device check cuts a longer gate back to 29 um
+    variable longest 29.0
+    variable most_fingers 64
 }
 
 proc sinter::fingerroom {model fingers} {
@@ -26,12 +32,13 @@ proc sinter::tgate {args} {
     set suffix [expr {${-dev} eq "lvt" ? "_lvt" : ""}]
     set nmodel [model $call -ndev [expr {${-ndev} eq "" ? "nfet_01v8$suffix" : ${-ndev}}] n]
     set pmodel [model $call -pdev [expr {${-pdev} eq "" ? "pfet_01v8$suffix" : ${-pdev}}] p]
-    set fingers [count $call -fingers ${-fingers} 1 64]
+    set fingers [count $call -fingers ${-fingers} 1 $sinter::most_fingers]
 
-    set nw [length $call -w ${-w} [kit $nmodel wmin]]
-    set nl [length $call -l [expr {${-l} eq "" ? [kit $nmodel lmin] : ${-l}}] [kit $nmodel lmin]]
-    set pw [length $call -pw [expr {${-pw} eq "" ? 2 * $nw : ${-pw}}] [kit $pmodel wmin]]
-    set pl [length $call -pl [expr {${-pl} eq "" ? [kit $pmodel lmin] : ${-pl}}] [kit $pmodel lmin]]
+    set total [expr {$sinter::most_fingers * $sinter::widest}]
+    set nw [length $call -w ${-w} [kit $nmodel wmin] $total]
+    set nl [length $call -l [expr {${-l} eq "" ? [kit $nmodel lmin] : ${-l}}] [kit $nmodel lmin] $sinter::longest]
+    set pw [length $call -pw [expr {${-pw} eq "" ? 2 * $nw : ${-pw}}] [kit $pmodel wmin] $total]
+    set pl [length $call -pl [expr {${-pl} eq "" ? [kit $pmodel lmin] : ${-pl}}] [kit $pmodel lmin] $sinter::longest]
 
     set dummy [expr {${-dummy} eq "half"}]
     set rows {}
@@ -50,10 +57,15 @@ proc sinter::tgate {args} {
     }
 }
 
-# Width of each finger when total is shared by fingers and divided by part, checked against least and the grid.
+# Width of each finger when total is shared by fingers and divided by part, checked against least,
+# the widest finger and the grid.
 proc sinter::split_width {call option total fingers part least} {
+    variable widest
     set width [expr {$total / $fingers / $part}]
     set gives "$option [format %g $total] in $fingers -fingers gives [expr {$part > 1 ? "dummy fingers" : "fingers"}] of [format %g $width] um"
+    if {$width > $widest + 1e-9} {
+        error "$call: $gives, over the most of [format %g $widest] um; use more -fingers or a smaller $option"
+    }
     if {abs(round($width * 100.0) - $width * 100.0) > 1e-6} {
         error "$call: $gives, not a multiple of 0.01 um"
     }

@@ -139,6 +139,50 @@ test tgate-pwidth-under {a PMOS width under the kit minimum} -body {
     refused {sinter::tgate -dummy none -w 1 -pw 0.4}
 } -result {sinter::tgate: -pw 0.4 is under the kit minimum of 0.42 um}
 
+test tgate-width-finite {a width that is no finite number} -body {
+    list [refused {sinter::tgate -dummy none -w Inf}] [refused {sinter::tgate -dummy none -w NaN}]
+} -result {{sinter::tgate: -w must be a length in um, got 'Inf'} {sinter::tgate: -w must be a length in um, got 'NaN'}}
+
+test tgate-width-huge {the width that once failed inside the kit's generator} -body {
+    refused {sinter::tgate -dummy half -w 1e9}
+} -result {sinter::tgate: -w 1e9 is over the maximum of 832 um}
+
+test tgate-width-total {a total width just past 64 fingers at their widest} -body {
+    refused {sinter::tgate -dummy none -w 832.01 -pw 832 -fingers 64}
+} -result {sinter::tgate: -w 832.01 is over the maximum of 832 um}
+
+test tgate-pwidth-total {a PMOS total width just past 64 fingers at their widest} -body {
+    refused {sinter::tgate -dummy none -w 832 -pw 832.01 -fingers 64}
+} -result {sinter::tgate: -pw 832.01 is over the maximum of 832 um}
+
+test tgate-width-over {an NMOS finger just past the widest} -body {
+    refused {sinter::tgate -dummy half -w 13.01 -pw 13}
+} -result {sinter::tgate: -w 13.01 in 1 -fingers gives fingers of 13.01 um, over the most of 13 um; use more -fingers or a smaller -w}
+
+test tgate-pwidth-over {a PMOS finger just past the widest, in two fingers} -body {
+    refused {sinter::tgate -dummy half -w 2 -pw 26.02 -fingers 2}
+} -result {sinter::tgate: -pw 26.02 in 2 -fingers gives fingers of 13.01 um, over the most of 13 um; use more -fingers or a smaller -pw}
+
+test tgate-width-over-grid {a finger past the widest is reported before one off the grid} -body {
+    refused {sinter::tgate -dummy none -w 40 -fingers 3}
+} -result {sinter::tgate: -w 40 in 3 -fingers gives fingers of 13.3333 um, over the most of 13 um; use more -fingers or a smaller -w}
+
+test tgate-width-most {fingers at the widest in both rows, with the dummy beside the PMOS} -body {
+    sinter::tgate -dummy half -w 13 -pw 13
+} -result tg_n13x0p15_p13x0p15_f1_half
+
+test tgate-length-over {an NMOS gate just past the longest} -body {
+    refused {sinter::tgate -dummy none -w 1 -l 29.01}
+} -result {sinter::tgate: -l 29.01 is over the maximum of 29 um}
+
+test tgate-plength-over {a PMOS gate just past the longest} -body {
+    refused {sinter::tgate -dummy none -w 1 -pl 29.01}
+} -result {sinter::tgate: -pl 29.01 is over the maximum of 29 um}
+
+test tgate-length-most {both gates at the longest} -body {
+    sinter::tgate -dummy none -w 1 -l 29 -pl 29
+} -result tg_n1x29_p2x29_f1_none
+
 test tgate-dummy-narrow {a dummy finger under the kit minimum} -body {
     refused {sinter::tgate -dummy half -w 0.82}
 } -result {sinter::tgate: -w 0.82 in 1 -fingers gives dummy fingers of 0.41 um, under the least of 0.42 um; use fewer -fingers or a larger -w}
@@ -212,9 +256,14 @@ test ring-type-missing {no ring type} -body {
     refused {sinter::ring -around tg_n1x0p15_p2x0p15_f1_half}
 } -result {sinter::ring: missing -type; accepted values: p, n}
 
-test ring-n-around-nmos {an n ring cannot enclose NMOS in the substrate} -body {
-    refused {sinter::ring -type n -around tg_n1x0p15_p2x0p15_f1_half}
-} -result {sinter::ring: -type n cannot enclose tg_n1x0p15_p2x0p15_f1_half, which holds NMOS devices in the substrate; accepted for it: -type p}
+test ring-n-around-tgate {an n ring, in a well of its own, encloses a transmission gate} -body {
+    sinter::ring -type n -around tg_n1x0p15_p2x0p15_f1_half
+} -result ring_n_tg_n1x0p15_p2x0p15_f1_half
+
+test ring-n-exposed {an exposed n ring labels vdd on the ring as well as on the gate's own taps} -body {
+    set cell [sinter::expose ring_n_tg_n1x0p15_p2x0p15_f1_half ex_ring_n]
+    list [llength [dict get [sinter::pins $cell] vdd]] [llength [dict get [sinter::pins $cell] vss]]
+} -result {3 2}
 
 test ring-n-around-pmos {an n ring encloses a PMOS alone} -body {
     sinter::ring -type n -around [sinter::device pfet_01v8 1 0.15 1]
@@ -502,6 +551,17 @@ test pick-nearest {the label nearest a height, whatever the order given} -body {
 test pick-missing {a pin without labels} -body {
     refused {sinter::pick {A {{20 30}}} Y}
 } -result {sinter: the standard cell has no label for its pin Y}
+
+# device shapes
+
+test shape-grid {a device saved on the coarse grid is read in internal units, as one on the fine grid} -body {
+    set spacing {}
+    foreach length {0.15 0.5} {
+        lassign [sinter::shape [sinter::device nfet_01v8 0.52 $length 1] strips] left right
+        lappend spacing [expr {$right - $left}]
+    }
+    expr {[lindex $spacing 1] - [lindex $spacing 0] == [sinter::u 0.35]}
+} -result 1
 
 test fingerroom {the larger of the kit minimum and the bus room, in both cases} -body {
     list [sinter::fingerroom nfet_01v8 1] [sinter::fingerroom nfet_01v8 2]

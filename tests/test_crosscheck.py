@@ -2,6 +2,7 @@ import os
 import shutil
 import sys
 
+import numpy
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -11,6 +12,19 @@ import crosscheck  # noqa: E402
 CASE = os.path.join(ROOT, "tests", "cases", "crosscheck")
 PEDESTAL = os.path.join("pedestal", "tt", "pedestal.txt")
 DROOP = os.path.join("droop", "ff_hot", "droop.txt")
+PLATE = os.path.join("plate", "tt", "plate.txt")
+PLATE_OP = os.path.join(CASE, "plate_op.out")
+PLATE_TH = os.path.join(CASE, "plate_th.spice")
+OPERATING_POINT = crosscheck.plate_operating_point
+
+
+@pytest.fixture(autouse=True)
+def stored_plate_op(monkeypatch):
+    """The case's th netlist and its op output, in place of cells/th.spice and an ngspice run."""
+    with open(PLATE_OP) as handle:
+        output = handle.read()
+    monkeypatch.setattr(crosscheck, "PLATE_CELL", PLATE_TH)
+    monkeypatch.setattr(crosscheck, "plate_operating_point", lambda devices: output)
 
 
 @pytest.fixture
@@ -38,7 +52,7 @@ def run(case, capsys):
 def test_case_agrees(case, capsys):
     status, output = run(case, capsys)
     assert status == 0
-    assert output.out.splitlines()[-1] == "2 passed, 0 failed"
+    assert output.out.splitlines()[-1] == "7 passed, 0 failed"
 
 
 @pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False), (-1.0, False)])
@@ -47,7 +61,7 @@ def test_pedestal_bounds(case, capsys, factor, good):
     edit_column(case / PEDESTAL, "bare_x", lambda word: repr(float(word) * 15.76 / 8.1882 * factor))
     status, output = run(case, capsys)
     assert (status == 0) == good
-    assert output.out.splitlines()[-1] == ("2 passed, 0 failed" if good else "1 passed, 1 failed")
+    assert output.out.splitlines()[-1] == ("7 passed, 0 failed" if good else "6 passed, 1 failed")
 
 
 @pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False), (-1.0, False)])
@@ -88,3 +102,254 @@ def test_missing_sizing_value_fails(case, capsys):
     status, output = run(case, capsys)
     assert status == 1
     assert "pedestal_hand_mv" in output.err
+
+
+# plate
+
+def verdict(output, label):
+    """agrees or differs, from the line of the check whose label starts so."""
+    lines = [line for line in output.splitlines() if line[8:].startswith(label)]
+    assert len(lines) == 1
+    return lines[0][:8].strip()
+
+
+def scaled_probes(monkeypatch, capacitance=1.0, cox=1.0):
+    real = crosscheck.plate_probes
+
+    def probes(output, devices):
+        found, threshold, oxide = real(output, devices)
+        return {name: value * capacitance for name, value in found.items()}, threshold, oxide * cox
+
+    monkeypatch.setattr(crosscheck, "plate_probes", probes)
+
+
+def test_plate_devices_of_the_x_side():
+    assert crosscheck.plate_devices(PLATE_TH) == [
+        ("xs2nx", "sky130_fd_pr__nfet_01v8_lvt", ["s"]),
+        ("xs2px", "sky130_fd_pr__pfet_01v8_lvt", ["s"]),
+        ("xdnx", "sky130_fd_pr__nfet_01v8_lvt", ["d", "s"]),
+        ("xdpx", "sky130_fd_pr__pfet_01v8_lvt", ["d", "s"]),
+    ]
+
+
+def test_plate_probes_of_the_case():
+    devices = crosscheck.plate_devices(PLATE_TH)
+    with open(PLATE_OP) as handle:
+        capacitance, threshold, cox = crosscheck.plate_probes(handle.read(), devices)
+    # S2 NMOS runs with its source above its drain, so its plate side is BSIM4's drain
+    assert capacitance["xs2nx"] == pytest.approx(-1.89611e-19 + 2.053516e-15 + 8.106381e-16)
+    assert capacitance["xdpx"] == pytest.approx(2.801621e-14 + 2.372551e-15 + 1.400805e-14 + 1.638070e-14 + 2 * 4.128e-16 + 2 * 3.153606e-15)
+    assert sum(capacitance.values()) == pytest.approx(87.939e-15, rel=1e-4)
+    assert threshold == pytest.approx(0.513359)
+    assert cox == pytest.approx(3.9 * 8.8542e-12 / 4.23e-9)
+
+
+@pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False)])
+def test_plate_own_part_bounds(case, capsys, monkeypatch, factor, good):
+    # th's part of the case is 131.389 fF against 87.939 fF of devices
+    scaled_probes(monkeypatch, capacitance=131.389 / 87.939 / factor)
+    status, output = run(case, capsys)
+    assert (status == 0) == good
+    assert verdict(output.out, "th's part") == ("agrees" if good else "differs")
+
+
+@pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False)])
+def test_plate_total_bounds(case, capsys, factor, good):
+    # the whole plate of the case is 1281.694 fF; the array stand-in is set to make the ratio
+    array = 1281.694 / factor - 87.939
+    text = (case / "values.tcl").read_text().replace("c_side_nom_pf) 1.0765", f"c_side_nom_pf) {(array - 20) / 1.05 / 1e3!r}")
+    (case / "values.tcl").write_text(text)
+    status, output = run(case, capsys)
+    assert (status == 0) == good
+    assert verdict(output.out, "plate at") == ("agrees" if good else "differs")
+
+
+@pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False)])
+def test_plate_step_bounds(case, capsys, monkeypatch, factor, good):
+    # the case steps 64.222 fF from 0 V to 0.9 V against 58.973 fF of W L Cox
+    scaled_probes(monkeypatch, cox=64.222 / 58.973 / factor)
+    status, output = run(case, capsys)
+    assert (status == 0) == good
+    assert verdict(output.out, "plate step") == ("agrees" if good else "differs")
+
+
+def test_plate_step_of_wrong_sign(case, capsys):
+    # th's part at 0 V raised to 200 fF, above its 131 fF at 0.9 V
+    lines = (case / PLATE).read_text().splitlines()
+    header = lines[0].split()
+    first = lines[1].split()
+    first[header.index("c_load")] = repr(float(first[header.index("c_plate")]) - 200e-15)
+    (case / PLATE).write_text("\n".join([lines[0], " ".join(first)] + lines[2:]) + "\n")
+    status, output = run(case, capsys)
+    assert status == 1
+    assert verdict(output.out, "plate step") == "differs"
+    assert verdict(output.out, "th's part") == "agrees"
+
+
+def test_plate_missing_table_fails(case, capsys):
+    os.remove(case / PLATE)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+
+
+@pytest.mark.parametrize("line", ["@m.xdut.xdpx.msky130_fd_pr__pfet_01v8_lvt[capbs]", "toxe"])
+def test_plate_op_output_lacking_a_value_fails(monkeypatch, case, capsys, line):
+    with open(PLATE_OP) as handle:
+        output = "".join(text for text in handle if not text.strip().startswith(line))
+    monkeypatch.setattr(crosscheck, "plate_operating_point", lambda devices: output)
+    status, result = run(case, capsys)
+    assert status == 1
+    assert result.out == ""
+    assert "printed no" in result.err
+
+
+def test_plate_threshold_out_of_range_fails(monkeypatch, case, capsys):
+    with open(PLATE_OP) as handle:
+        output = handle.read().replace("xdpx.msky130_fd_pr__pfet_01v8_lvt[vth] = 5.133590e-01", "xdpx.msky130_fd_pr__pfet_01v8_lvt[vth] = 1.2")
+    monkeypatch.setattr(crosscheck, "plate_operating_point", lambda devices: output)
+    status, result = run(case, capsys)
+    assert status == 1
+    assert "threshold" in result.err
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("xdpx topx trkd topx", "xdpx topx trkd midx"),
+                                    lambda text: text.replace("xclx midx clampg vss vss sky130_fd_pr__nfet_01v8", "xclx topx vss topx vdd sky130_fd_pr__pfet_01v8")])
+def test_plate_needs_one_dummy_pmos(tmp_path, change):
+    path = tmp_path / "th.spice"
+    with open(PLATE_TH) as handle:
+        path.write_text(change(handle.read()))
+    with pytest.raises(ValueError, match="one dummy"):
+        crosscheck.plate_dummy(crosscheck.plate_devices(str(path)))
+
+
+def test_plate_netlist_without_plate_devices_fails(tmp_path):
+    path = tmp_path / "th.spice"
+    path.write_text(".subckt th vinp vinn trk topx topy vdd vss\n.ends th\n")
+    with pytest.raises(ValueError, match="no transistor on topx"):
+        crosscheck.plate_devices(str(path))
+
+
+def test_plate_op_without_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        OPERATING_POINT(crosscheck.plate_devices(PLATE_TH), str(tmp_path))
+
+
+def test_plate_op_run_matches_the_case(monkeypatch, tmp_path):
+    # one real ngspice run of benches/plate_op.sp, about 6 s
+    monkeypatch.setattr(crosscheck, "PLATE_CELL", PLATE_TH)
+    devices = crosscheck.plate_devices(PLATE_TH)
+    capacitance, threshold, cox = crosscheck.plate_probes(OPERATING_POINT(devices, str(tmp_path)), devices)
+    assert sum(capacitance.values()) == pytest.approx(87.939e-15, rel=1e-3)
+    assert threshold == pytest.approx(0.5134, abs=1e-3)
+    assert (tmp_path / "plate_op.log").exists()
+
+
+# held
+
+def held_path(case, corner):
+    return case / "held" / corner / "held.txt"
+
+
+def tracking_path(case, corner):
+    return case / "tracking" / corner / "tracking.txt"
+
+
+def held_verdict(output, corner):
+    lines = [line for line in output.splitlines() if f"held record at the hold edge, {corner}:" in line]
+    assert len(lines) == 1
+    return lines[0].split()[0]
+
+
+def noisy_sine(sndr_db, samples=32, signal_bin=15, seed=5):
+    """A -1 dBFS sine with white noise of an exact rms, nothing of it at DC or in the signal bin."""
+    amplitude = 1.8 * 10 ** (-1 / 20)
+    bins = numpy.fft.rfft(numpy.random.default_rng(seed).standard_normal(samples))
+    bins[[0, signal_bin]] = 0
+    noise = numpy.fft.irfft(bins, samples)
+    noise *= amplitude / numpy.sqrt(2) * 10 ** (-sndr_db / 20) / numpy.sqrt(numpy.mean(noise**2))
+    return amplitude * numpy.sin(2 * numpy.pi * signal_bin * numpy.arange(samples) / samples + 0.2) + noise
+
+
+def set_column(path, name, values):
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index(name)
+    rows = [lines[0]]
+    for line, value in zip(lines[1:], values):
+        words = line.split()
+        words[index] = repr(float(value))
+        rows.append(" ".join(words))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def drop_line(path, number):
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:number] + lines[number + 1:]) + "\n")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+@pytest.mark.parametrize("offset, good", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
+def test_held_bounds(case, capsys, corner, offset, good):
+    tracking = crosscheck.fft.spectrum(crosscheck.fft.read_record(tracking_path(case, corner)), 15).sndr_db
+    set_column(held_path(case, corner), "edge", noisy_sine(tracking + offset))
+    status, output = run(case, capsys)
+    assert (status == 0) == good
+    assert held_verdict(output.out, corner) == ("agrees" if good else "differs")
+
+
+def test_held_reads_the_edge_column(case, capsys):
+    set_column(held_path(case, "tt"), "held", noisy_sine(30.0))
+    status, output = run(case, capsys)
+    assert status == 0
+    assert held_verdict(output.out, "tt") == "agrees"
+
+
+def test_held_record_missing_a_sample_fails(case, capsys):
+    drop_line(held_path(case, "ff_hot"), 12)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+    assert "31 samples" in output.err
+
+
+def test_tracking_record_of_other_length_fails(case, capsys):
+    drop_line(tracking_path(case, "tt"), 3)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+    assert "31 samples" in output.err
+
+
+@pytest.mark.parametrize("column, word", [("edge", "abc"), ("edge", "nan"), ("sample", "x")])
+def test_held_garbled_table_fails(case, capsys, column, word):
+    edit_column(held_path(case, "tt"), column, lambda _: word)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+
+
+def test_tracking_garbled_record_fails(case, capsys):
+    lines = tracking_path(case, "ff_hot").read_text().splitlines()
+    lines[4] = lines[4].split()[0] + " failed"
+    tracking_path(case, "ff_hot").write_text("\n".join(lines) + "\n")
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+    assert "not a number" in output.err
+
+
+def test_held_without_edge_column_fails(case, capsys):
+    path = held_path(case, "tt")
+    path.write_text(path.read_text().replace(" edge ", " edges ", 1))
+    status, output = run(case, capsys)
+    assert status == 1
+    assert "no column edge" in output.err
+
+
+@pytest.mark.parametrize("path", [held_path, tracking_path])
+def test_held_missing_table_fails(case, capsys, path):
+    os.remove(path(case, "ff_hot"))
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""

@@ -14,7 +14,7 @@ return its name. `source sinter.tcl` inside Magic, started with the sky130A magi
 
 | Call | Draws | State |
 |---|---|---|
-| `sinter::tgate -dummy half -w 1` | a transmission gate with its half-size dummy | built |
+| `sinter::tgate -dummy half -w 1` | a transmission gate with its half-size dummy, or none (`-dummy none`) | built; clean at its parameter corners, misses the tgate_dummy row (see the Layout library reference) |
 | `sinter::ring -type p -around $cell` | a closed tap ring around a cell | built |
 | `sinter::block th`, `sinter::block th_nodummy` | the track-and-hold, with and without dummies | built |
 | `sinter::pair`, `sinter::mirror`, `sinter::caparray`, `sinter::block sar8` | | not built yet |
