@@ -150,21 +150,27 @@ capacitor (rows 26 to 30).
        held-sample SNDR 5 ns after the hold edge at the ff corners.
      - major
      - Equal-edge drivers for S2 and the dummy.
-     - not built yet (drivers, held bench)
+     - trkb and trkd come from chains of matched delay chosen by the sizing (doc/sizing.rst,
+       matched gate lines). The skew bench gives -16 ps to +30 ps on the extracted th, and the
+       held bench 56.7 dB to 62.8 dB at the four corners other than ff_hot, 3.6 dB to 11.6 dB more
+       than with the one-inverter skew (doc/th.rst).
    * - 19
      - A plate sampled near VDD faces the off PMOS of S2 until the first DAC move, and the held
        SNDR at ff_hot falls to about 41 dB by then.
      - critical
      - First DAC move 20.8 ns after the hold edge, and a range capacitor that keeps the input
        range about 0.3 V below VDD.
-     - The sizing's early window is now taken at 20.8 ns (37.4 mV, not met, doc/sizing.rst). The
-       full-scale rule, the range capacitor and the held bench are not built yet.
+     - The sizing's early window is taken at 20.8 ns (37.4 mV, not met, doc/sizing.rst). The held
+       bench reads the sample at 20.8 ns against a 53 dB row, missed at ff_hot only (40.7 dB, a
+       drift of 39 mV). The full-scale rule and the range capacitor are not built yet.
    * - 20
      - The dummy is on for the whole conversion, so its channel is a voltage-dependent top-plate
        capacitor worth up to 0.66 LSB of INL.
      - critical
      - Plate bench, a 0.25 LSB row on its INL, its curve in the linearity loop, a smaller dummy.
-     - not built yet (plate bench)
+     - The plate bench writes the curve and gives 0.061 LSB (ss_cold) to 0.593 LSB (ff_cold)
+       against its 0.25 LSB row (doc/th.rst). The smaller dummy and the linearity loop are not
+       built yet.
    * - 21
      - The pedestal row fails at ff_hot near the top of the range, where the early-window leakage
        adds to the step, and the dummy_deleted fault then proves nothing.
@@ -172,8 +178,8 @@ capacitor (rows 26 to 30).
      - Range capacitor, the pedestal read at the bit-7 strobe at both ends of the range, droop at
        both ends.
      - The pedestal bench reads both ends at the bit-7 strobe and the droop bench both ends. The
-       row is missed at every corner today (1.05 LSB to 3.04 LSB), and the fault stands on
-       signoff/pending as finding 21 foresaw (doc/th.rst).
+       row is met at ss_hot only (0.21 LSB to 1.42 LSB with the matched chains), and the fault
+       stands on signoff/pending as finding 21 foresaw (doc/th.rst).
    * - 22
      - A common-mode step of the plates after the hold edge narrows the range and adds a designed
        step to the pedestal.
@@ -185,7 +191,9 @@ capacitor (rows 26 to 30).
        charge.
      - major
      - The curve comes from the AC capacitance at each point, integrated.
-     - not built yet (plate bench)
+     - The plate bench takes the imaginary part of the AC current only, and its tests hold a
+       synthetic curve to the hand value (tests/test_plate.py). At ff_hot the conductance it
+       leaves out reaches 343 uS at 1.8 V.
    * - 24
      - The tracking bound was 2 times too loose, because both sides' spreads add in the
        difference.
@@ -209,7 +217,7 @@ capacitor (rows 26 to 30).
        within 0.18 V of VDD.
      - major
      - Common mode VDD/2 in every bench, the full-scale rule checked at 1.62 V too.
-     - The pedestal, tracking and droop benches take VDD/2 from the corner's supply. The rule at
+     - The pedestal, tracking, droop, held and plate benches take VDD/2 from the corner's supply. The rule at
        1.62 V is not built yet.
    * - 28
      - The tracking bound can be read with the differential amplitude, which halves it.

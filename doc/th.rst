@@ -32,12 +32,40 @@ The clock lines come from sky130_fd_sc_hd cells inside the block. One set drives
 =======  ==========================================  ===========================================
 Line     Source                                      Drives
 =======  ==========================================  ===========================================
-trkb     trk through one inverter                    S2 PMOS, dummy NMOS
-trkd     trkb through one inverter                   S2 NMOS, dummy PMOS
+trkb     trk through three inverters                 S2 PMOS, dummy NMOS
+trkd     trk through two inverters                   S2 NMOS, dummy PMOS
 s1b      trk through the delay buffer and inverter   S1 PMOS
 s1       s1b through one inverter                    S1 NMOS
 clampg   s1 through one inverter                     clamp
 =======  ==========================================  ===========================================
+
+trkb and trkd must switch together at the hold edge, because the dummy takes back the charge of
+S2 only while both lines change at once. trkb passes two sky130_fd_sc_hd__inv_2 (sizing(th_pre_b))
+and a sky130_fd_sc_hd__inv_16 (sizing(th_drive_b)), and trkd a sky130_fd_sc_hd__inv_1
+(sizing(th_pre_d)) and a sky130_fd_sc_hd__inv_6 (sizing(th_drive_d)). The last inverter of trkb
+is the larger, because trkb carries the heavier load and rises through a PMOS at the hold edge.
+The sizing simulates six pairs of final inverters on the gates of both sides at every corner and
+takes the pair with the least worst skew (doc/sizing.rst, matched gate lines).
+
+The skew bench (benches/skew.sp) drives the extracted th from an ideal trk with the array stand-in
+on the plates and reads the 50 % crossings of trkb and trkd. Skew is positive when trkd comes
+later. No row reads the bench, so ``signoff run`` skips it, and the figures below are from
+``signoff sim signoff/sar8.toml skew --corner CORNER``, with the sizing's schematic figure beside
+them. Before these chains, trkd followed trkb by one inverter, 67 ps to 103 ps later on the
+schematic.
+
+=======  ===============  =======================  ==================  ====================
+Corner   hold edge (ps)   start of tracking (ps)   trk to trkb (ps)    schematic, hold (ps)
+=======  ===============  =======================  ==================  ====================
+tt       +3.5             -21.0                    290                 -8
+ss_cold  +30.2            -61.0                    327                 +19
+ss_hot   -12.0            -53.0                    343                 -26
+ff_cold  +10.8            -6.7                     258                 +2
+ff_hot   -16.2            -40.7                    283                 -27
+=======  ===============  =======================  ==================  ====================
+
+The extracted lines are about 11 ps later on trkd than the schematic ones, from the wiring. The
+skew at the start of tracking does not touch the held sample.
 
 S2 opens first and sets the sampling instant. S1 opens about 1 ns later, after the delay buffer
 (sizing(th_delay)), so that the channel charge that S2 releases on its inner side still flows to
@@ -47,22 +75,24 @@ because ngspice stops on a BSIM4 parameter check of one of its devices at ss and
 The order matters for the held sample. ``python3 benches/clock_order.py CORNER as_built`` and
 ``... CORNER together`` simulate th from cells/th.spice with a -1 dBFS sine at 15/32 of 2 MS/s on
 an ideal capacitor per side (array and estimated parasitics of the corner, from sizing/values.tcl)
-and give the SNDR of 32 samples taken 5 ns after each hold edge.
+and give the SNDR of 32 samples taken 5 ns after each hold edge. The last column is the same run
+on cells/th.spice before the matched chains (commit 3db7000), with trkd one inverter behind trkb.
 
-=======  ================  =============
-Corner   S1 after S2 (dB)  together (dB)
-=======  ================  =============
-tt       53.4              40.0
-ss_cold  54.8              43.6
-ss_hot   55.9              42.9
-ff_cold  49.7              36.9
-ff_hot   47.4              37.7
-=======  ================  =============
+=======  ================  =============  ================================
+Corner   S1 after S2 (dB)  together (dB)  S1 after S2, one-inverter skew
+=======  ================  =============  ================================
+tt       63.7              57.5           53.4
+ss_cold  58.4              58.6           54.8
+ss_hot   64.2              58.1           55.9
+ff_cold  59.0              55.0           49.7
+ff_hot   50.8              40.2           47.4
+=======  ================  =============  ================================
 
 These figures include the pedestal and its dependence on the signal, which the tracking row of
 56 dB (samples taken before the hold edge) does not. They are a design study on the schematic, not
-a sign-off figure. The ff corners are the weakest, at 47 dB to 50 dB against 49.9 dB for an
-ideal 8-bit quantiser. The pedestal bench below shows the signal-dependent part of the pedestal on
+a sign-off figure. With the matched chains every corner but ff_hot holds 58 dB or more. ff_hot is
+the weakest at 50.8 dB, against 49.9 dB for an ideal 8-bit quantiser, because the leakage of the
+early window (see Known weakness) has begun by 5 ns. The pedestal bench below shows the signal-dependent part of the pedestal on
 the extracted cell.
 
 Hold
@@ -77,7 +107,8 @@ input source.
 Measured on the extracted cell
 ------------------------------
 
-Three benches drive the extracted th at the five corners of the specification. Until the extracted
+Five benches drive the extracted th at the five corners of the specification. The held and plate
+benches are described in their own subsections below. Until the extracted
 capacitor array exists, each top plate is loaded by a stand-in (benches/load.spice): 256 of the
 kit's MIM units of the sized unit, whose capacitance follows the corner, and ideal capacitors for
 the wiring and comparator allowances of doc/sizing.rst. Input levels and LSB come from
@@ -97,41 +128,43 @@ droop      Inputs at both ends, each way round. 20.8 ns after the hold edge the 
            corners), and the drift is read over the next 318 ns.
 =========  ==============================================================================
 
-The figures below are from ``signoff run signoff/sar8.toml`` on the change that added these
-benches (pedestal and nodummy in LSB, tracking in dB, droop in LSB).
+The figures below are from ``signoff run signoff/sar8.toml`` on the change that added the matched
+chains (pedestal and nodummy in LSB, tracking in dB, droop in LSB). The earlier run, with trkd one
+inverter behind trkb, gave pedestal figures of 1.05 LSB to 3.04 LSB.
 
 =======  ========================  =======================  ========  ======
 Corner   pedestal (limit 0.5 LSB)  th_nodummy, same figure  tracking  droop
 =======  ========================  =======================  ========  ======
-tt       1.87                      3.30                     67.2      0.0006
-ss_cold  1.20                      2.38                     57.8      0.0004
-ss_hot   1.05                      3.25                     64.9      0.0042
-ff_cold  3.04                      3.24                     71.2      0.0006
-ff_hot   2.77                      3.96                     75.4      0.0222
+tt       0.66                      4.21                     67.2      0.0003
+ss_cold  0.54                      2.89                     57.8      0.0002
+ss_hot   0.21                      3.86                     64.9      0.0043
+ff_cold  1.19                      4.74                     71.2      0.0001
+ff_hot   1.42                      4.24                     75.4      0.0224
 =======  ========================  =======================  ========  ======
 
 The tracking row (56 dB) and the droop row (0.25 LSB) are met at every corner. The pedestal row is
-missed at every corner. The step of the X plate (mV) at each vinp level shows where.
+met at ss_hot and missed at the other four corners. The step of the X plate (mV) at each vinp
+level shows where.
 
 =======  =======================================  =======================================
 Corner   th, vinp 0 / 0.45 / 0.9 / 1.35 / 1.8 V    th_nodummy, same levels
 =======  =======================================  =======================================
-tt       -4.1 / -3.3 / -4.7 / -7.6 / -26.4         -7.1 / -5.6 / +8.2 / +32.1 / +39.2
-ss_cold  -3.6 / -2.5 / -2.4 / -4.3 / -16.9         -5.6 / -4.2 / -0.0 / +18.1 / +27.7
-ss_hot   -2.6 / -2.3 / -2.9 / -4.3 / -14.8         -5.4 / -3.7 / +10.0 / +30.4 / +40.2
-ff_cold  -5.2 / -5.1 / -8.1 / -13.9 / -42.7        -8.9 / -7.9 / +7.6 / +35.2 / +36.5
-ff_hot   -5.2 / -8.3 / -11.2 / -17.1 / -39.0       -9.2 / -5.1 / +22.0 / +50.5 / +17.4
+tt       +2.0 / -0.2 / -2.9 / -4.2 / -7.0          -5.1 / -4.3 / +9.0 / +34.7 / +53.9
+ss_cold  +1.6 / -0.1 / -2.2 / -2.8 / -5.8          -3.7 / -3.2 / -0.2 / +19.3 / +36.6
+ss_hot   +1.5 / -0.4 / -2.4 / -2.4 / -1.2          -4.3 / -3.0 / +9.7 / +31.5 / +49.7
+ff_cold  +2.4 / -0.2 / -3.4 / -6.9 / -14.1         -6.1 / -5.5 / +11.2 / +41.8 / +60.2
+ff_hot   +1.8 / -1.6 / -4.2 / -6.5 / -17.7         -6.9 / -0.4 / +27.7 / +59.0 / +30.4
 =======  =======================================  =======================================
 
-Without dummies the plate rises by up to 50 mV where the PMOS of S2 carries most of the
-channel, as the estimate of doc/sizing.rst expects. The dummy of th removes that rise but takes
-back more than S2 leaves toward the top of the range (at 1.8 V and tt, +39.2 mV without it and
--26.4 mV with it). That fits S2 leaving less than half of its channel charge on the plate while S1
-still holds the inner node at the input, but no run has separated the two halves yet. The
-difference of the two plates cancels the common part (0.2 mV at mid-scale) and keeps the part that
-depends on the level, up to 42.7 mV at ff_cold. At 1.8 V, th_nodummy steps 19 mV less at ff_hot
-than at ff_cold, which fits the leakage of the early window pulling the plate down within the
-2.5 ns.
+Without dummies the plate rises by up to 60 mV where the PMOS of S2 carries most of the
+channel, as the estimate of doc/sizing.rst expects. The dummy of th removes that rise and, with
+the matched chains, leaves steps of a few mV up to 1.35 V (at 1.8 V and tt, +53.9 mV without it
+and -7.0 mV with it). The one-inverter skew had left -26.4 mV there, because the dummy NMOS
+turned on before the S2 NMOS turned off and drew its charge from the input. The difference of the
+two plates cancels the common part (0.1 mV at mid-scale) and keeps the part that depends on the
+level, up to 19.9 mV at ff_hot and 16.7 mV at ff_cold, at the ends of today's rail-to-rail range.
+At 1.8 V, th_nodummy steps 30 mV less at ff_hot than at ff_cold, which fits the leakage of the
+early window pulling the plate down within the 2.5 ns.
 The row waits for the redesign of th and the narrower full scale. Deleting the dummy
 (tests/faults/dummy_deleted.patch) raises the figure to the th_nodummy column, but the row is
 already missed, so signoff cannot count the fault as caught and it stands on signoff/pending.
@@ -142,14 +175,14 @@ CI run after the sign-off run).
 ==================================  =========  ==========================  =====
 Figure                              Bench      By hand                     Ratio
 ==================================  =========  ==========================  =====
-th_nodummy step at mid-scale, tt    +8.19 mV   +15.76 mV (doc/sizing.rst)  0.52
-droop drift at ff_hot, worst plate  -0.312 mV  -0.324 mV                   0.96
+th_nodummy step at mid-scale, tt    +9.04 mV   +15.76 mV (doc/sizing.rst)  0.57
+droop drift at ff_hot, worst plate  -0.315 mV  -0.324 mV                   0.97
 ==================================  =========  ==========================  =====
 
 The hand droop is the leakage of a second th in the same deck, held in hold with its plates at
 VDD/2, times 318 ns over the sizing's ff load (array and parasitics, 1.018 pF). The pedestal
-estimate assumes that half of each S2 channel reaches the plate, and the bench finds about half
-of that, so the agreement within a factor of 2 is narrow.
+estimate assumes that half of each S2 channel reaches the plate, and the bench finds a little
+more than half of that, so the agreement within a factor of 2 is narrow.
 
 Held
 ~~~~
@@ -166,32 +199,34 @@ against a project row of 53 dB at every corner) and, at each level, the drift of
 magnitude on either plate with its sign (held.drift_mv and held.drift_fs_mv, and both in LSB).
 The deck reaches th only through its ports, so the figures follow any change to the clock cells.
 
-The figures below are from ``signoff sim signoff/sar8.toml held --corner CORNER`` at each corner
-(drift in mV, in LSB in parentheses).
+The figures below are from ``signoff run signoff/sar8.toml`` on the change that added the matched
+chains (drift in mV, in LSB in parentheses). The last column is the held SNDR of the same bench
+with trkd one inverter behind trkb (``signoff sim signoff/sar8.toml held --corner CORNER`` on the
+change that added the bench).
 
-=======  ===========================  ==============  ==============
-Corner   held SNDR (limit 53 dB)      drift, -1 dBFS  drift, 0 dBFS
-=======  ===========================  ==============  ==============
-tt       51.2                         -1.11 (0.08)    -1.79 (0.13)
-ss_cold  53.1                         -3.44 (0.24)    -4.22 (0.30)
-ss_hot   53.6                         -4.67 (0.33)    -10.31 (0.73)
-ff_cold  47.2                         -0.06 (0.004)   -0.10 (0.007)
-ff_hot   40.9                         -27.02 (1.92)   -89.33 (6.35)
-=======  ===========================  ==============  ==============
+=======  ===========================  ==============  ===============  ===================
+Corner   held SNDR (limit 53 dB)      drift, -1 dBFS  drift, 0 dBFS    one-inverter skew
+=======  ===========================  ==============  ===============  ===================
+tt       62.8                         -1.12 (0.08)    -2.05 (0.15)     51.2
+ss_cold  56.7                         -3.39 (0.24)    -4.15 (0.30)     53.1
+ss_hot   62.8                         -4.84 (0.34)    -12.27 (0.87)    53.6
+ff_cold  58.7                         -0.06 (0.004)   -0.14 (0.010)    47.2
+ff_hot   40.7                         -39.19 (2.79)   -108.67 (7.73)   40.9
+=======  ===========================  ==============  ===============  ===================
 
-The row is met at ss_cold and ss_hot and missed at tt, ff_cold and ff_hot. At ff_hot the plate
-sampled highest loses 27 mV before the first DAC move at -1 dBFS and 89 mV at 0 dBFS, which is the
-leakage of the early window (see Known weakness). At ff_cold the drift stays under 0.1 mV, so the
-47.2 dB there comes from the part of the pedestal that depends on the level, which the pedestal
-bench also finds largest at the ff corners. At ss_cold the leakage is small, yet the drift still
-grows with the sampled level. The slower clock cells at the ss corners open S1 and close the clamp
-later, so the plate still follows the inner node 2 ns after the hold edge, and part of that drift
-is the end of the hold transient. The held sample includes it in every case. The row waits for
-the equal-edge drivers and the narrower full scale.
+The matched chains gain 3.6 dB to 11.6 dB at four corners, and the row is met there. It is missed
+at ff_hot, where the plate sampled highest loses 39 mV before the first DAC move at -1 dBFS and
+109 mV at 0 dBFS, which is the leakage of the early window (see Known weakness). That drift grew
+from 27 mV with the one-inverter skew, which pulled the top plates about 20 mV further down at the
+hold edge and so away from VDD. At ss_cold the leakage is small, yet the drift still grows with
+the sampled level. The slower clock cells at the ss corners open S1 and close the clamp later, so
+the plate still follows the inner node 2 ns after the hold edge, and part of that drift is the end
+of the hold transient. The held sample includes it in every case. The row at ff_hot waits for the
+narrower full scale of the redesign.
 
 The column at the hold edge reproduces the tracking bench. On the runs above and on
 ``signoff sim signoff/sar8.toml tracking --corner CORNER``, its SNDR equals tracking.sndr_db to
-within 0.01 dB at every corner (67.20 dB at tt, 75.44 dB at ff_hot). ``python3
+within 0.01 dB at every corner (67.21 dB at tt, 75.45 dB at ff_hot on the run above). ``python3
 benches/crosscheck.py`` repeats this comparison at tt and ff_hot after every sign-off run in CI
 and requires agreement within 1 dB.
 
@@ -239,20 +274,21 @@ then falls at 1.7857 V, the endpoint LSB is 14.061 mV, and transition 193, next 
 lies 12.80 mV from the endpoint line. The first-order estimate, vfs times the step over 8, gives
 13.5 mV (0.96 LSB). It is larger because it leaves the larger capacitance above the step out of
 the gain. The bench's 37 points spread such a sharp step over 50 mV and read 0.86 LSB on it. The measured curves change
-over a few hundred mV, and at ff_hot the 181-point sweep gives 0.5631 LSB against 0.5640 LSB from
-37 points. The same run at 1 MHz and 100 MHz gives 0.5639 LSB and 0.5636 LSB.
+over a few hundred mV. On the change that added the bench, at ff_hot, the 181-point sweep gave
+0.5631 LSB against 0.5640 LSB from 37 points, and the same run at 1 MHz and 100 MHz gave
+0.5639 LSB and 0.5636 LSB.
 
-The figures below are from ``signoff sim signoff/sar8.toml plate --corner CORNER`` at each corner.
-The capacitances are read at VDD/2.
+The figures below are from ``signoff run signoff/sar8.toml`` on the change that added the matched
+chains. The capacitances are read at VDD/2.
 
 =======  ==========================  =========  ===========  ==============
 Corner   INL, LSB (limit 0.25 LSB)   swing (%)  plate (pF)   th alone (fF)
 =======  ==========================  =========  ===========  ==============
-tt       0.432                       6.38       1.282        131.4
+tt       0.433                       6.29       1.282        131.4
 ss_cold  0.061                       5.19       1.550        113.6
 ss_hot   0.335                       5.41       1.572        135.1
-ff_cold  0.593                       7.60       1.039        128.9
-ff_hot   0.564                       8.08       1.044        133.3
+ff_cold  0.593                       7.61       1.039        128.9
+ff_hot   0.559                       8.33       1.044        133.3
 =======  ==========================  =========  ===========  ==============
 
 The row is met at ss_cold and missed at the four other corners. th alone adds 63 fF to 71 fF at
@@ -289,23 +325,27 @@ Known weakness
 
 Until the first DAC move, 20.8 ns after the hold edge, a top plate sampled near the upper
 rail faces the PMOS of S2 with Vsg near 0 and up to 1.8 V across it. At ff and 125 C the
-transient with a -1 dBFS sine (peak 1.70 V) shows a largest drift of 37.4 mV of one plate between
-5 ns after the hold edge and the first DAC move, and the DC sweep puts every sample above 1.57 V
-past LSB/4 (doc/sizing.rst, early window). A longer S2 PMOS trades this drift for channel charge,
-and no length meets both. The sndr row at ff_hot is expected to show it until th is redesigned.
+sizing's transient with a -1 dBFS sine (peak 1.70 V, schematic th) shows a largest drift of
+37.4 mV of one plate between 5 ns after the hold edge and the first DAC move, and the DC sweep puts
+every sample above 1.57 V past LSB/4 (doc/sizing.rst, early window). On the extracted th the held
+bench finds 39.2 mV between 2 ns and the first DAC move (Held, above). A longer S2 PMOS trades
+this drift for channel charge, and no length meets both. The held row at ff_hot misses by it, and
+the sndr row at ff_hot is expected to, until th is redesigned.
 
 Layout
 ------
 
 The switches of each side are placed in a row with the clamp, the clock cells sit between the two
-sides with their own tap cells, and metal4 tracks join the clock lines, the inner nodes, vdd and
+sides in two rows with their own tap cells (trkd's chain and then trkb's on top, the delay buffer
+and the S1 and clamp inverters below), and metal4 tracks join the clock lines, the inner nodes, vdd and
 vss above the devices. The whole block lies inside a closed substrate guard ring tied to vss.
 
 ==========  ===========  ==================
 Cell        Area (um2)   Devices (LVS)
 ==========  ===========  ==================
-th          1975.6       82
-th_nodummy  1668.3       78
+th          2134.1       112
+th_nodummy  1817.1       108
 ==========  ===========  ==================
 
-The areas and device counts are from ``signoff run signoff/sar8.toml``.
+The areas and device counts are from ``signoff run signoff/sar8.toml`` on the change that added
+the matched chains. The devices include those of the standard cells.

@@ -259,6 +259,33 @@ proc sinter::clockrows {kinds layouts tap} {
     return $best
 }
 
+# The clock cells by kind: trkb and trkd from chains of matched delay, S1 and the clamp behind the
+# delay buffer. Each kind holds its kit cell, its input (trk or a kind), the line it drives, if any,
+# and its input and output pins.
+proc sinter::clockkinds {inverter delay pre_b drive_b pre_d drive_d} {
+    set kinds {}
+    foreach {kind model input line} [list \
+        PB1 $pre_b trk "" PB2 $pre_b PB1 "" B $drive_b PB2 trkb \
+        PD $pre_d trk "" D $drive_d PD trkd \
+        Dly $delay trk "" S1B $inverter Dly s1b S1 $inverter S1B s1 C $inverter S1 clampg] {
+        set kitcell [kitcell $model]
+        dict set kinds $kind [dict create model $model cell $kitcell input $input line $line \
+            ends [ends $kitcell [expr {$kind eq "Dly" ? "X" : "Y"}]]]
+    }
+    return $kinds
+}
+
+namespace eval sinter {
+    # the two rows that the clock cells may take; PB1 PB2 B PD D on one row is left out because
+    # Magic's GDS output then writes nsdm pieces into th beside the tap before PD, which fail nsdm.1
+    variable clocklayouts {
+        {{PD D PB1 PB2 B} {Dly S1B S1 C}}
+        {{PB1 PB2 B C} {Dly S1B S1 PD D}}
+        {{PB1 PB2 B} {PD D Dly S1B S1 C}}
+        {{PB1 PB2 B} {Dly S1B S1 C PD D}}
+    }
+}
+
 # A contact from a standard cell's locali pin up to metal3.
 proc sinter::pinstack {x y} {
     via mcon $x $y
@@ -267,6 +294,7 @@ proc sinter::pinstack {x y} {
 
 proc sinter::trackhold {cell values dummy} {
     variable tapcell
+    variable clocklayouts
     set call sinter::block
     dict with values {}
 
@@ -293,26 +321,9 @@ proc sinter::trackhold {cell values dummy} {
     set first [tgate -dummy none -w $th_s1_n_w -l $th_s1_n_l -pw $th_s1_p_w -pl $th_s1_p_l {*}$common]
     set second [tgate -dummy [expr {$dummy ? "half" : "none"}] -w $th_s2_n_w -l $th_s2_n_l -pw $th_s2_p_w -pl $th_s2_p_l {*}$common]
     set clamp [nswitch $th_clamp_dev $th_clamp_w $th_clamp_l $th_clamp_fingers]
-    # clock cells: trkb and trkd from chains of matched delay, S1 and the clamp behind the delay buffer
-    set kinds {}
-    foreach {kind model input line} [list \
-        PB1 $th_pre_b trk "" PB2 $th_pre_b PB1 "" B $th_drive_b PB2 trkb \
-        PD $th_pre_d trk "" D $th_drive_d PD trkd \
-        Dly $th_delay trk "" S1B $th_inv Dly s1b S1 $th_inv S1B s1 C $th_inv S1 clampg] {
-        set kitcell [kitcell $model]
-        dict set kinds $kind [dict create model $model cell $kitcell input $input line $line \
-            ends [ends $kitcell [expr {$kind eq "Dly" ? "X" : "Y"}]]]
-    }
-    # PB1 PB2 B PD D on one row is left out: Magic's GDS output then writes nsdm pieces into th
-    # beside the tap before PD, which fail nsdm.1
-    set layouts {
-        {{PD D PB1 PB2 B} {Dly S1B S1 C}}
-        {{PB1 PB2 B C} {Dly S1B S1 PD D}}
-        {{PB1 PB2 B} {PD D Dly S1B S1 C}}
-        {{PB1 PB2 B} {Dly S1B S1 C PD D}}
-    }
+    set kinds [clockkinds $th_inv $th_delay $th_pre_b $th_drive_b $th_pre_d $th_drive_d]
     set tap [kitcell $tapcell]
-    set rows [clockrows $kinds $layouts $tap]
+    set rows [clockrows $kinds $clocklayouts $tap]
 
     start $cell
     set gap [u 1.5]

@@ -27,6 +27,10 @@ if {[catch {
         puts $channel [list set sizing(th_delay) $delay]
         close $channel
     }
+    set channel [open build/tests/sizing_driver_buffer.tcl w]
+    puts $channel [list source [file normalize build/tests/sizing_small.tcl]]
+    puts $channel [list set sizing(th_drive_b) sky130_fd_sc_hd__buf_4]
+    close $channel
 } problem]} {
     puts "primitives.test cannot start: $problem"
     puts "0 passed, 1 failed"
@@ -339,6 +343,10 @@ test block-delay-nokit {a delay buffer from no kit here} -body {
     refused {sinter::block th -sizing build/tests/sizing_delay_nokit.tcl}
 } -result {sinter::block: sizing(th_delay) 'nokit_clkdlybuf4s50_1' is no sky130_fd_sc_hd delay buffer}
 
+test block-driver-buffer {a buffer named as the final inverter of trkb} -body {
+    refused {sinter::block th -sizing build/tests/sizing_driver_buffer.tcl}
+} -result {sinter::block: sizing(th_drive_b) 'sky130_fd_sc_hd__buf_4' is no sky130_fd_sc_hd inverter}
+
 test block-dummy-not-half {a dummy that the tgate cannot draw} -body {
     refused {sinter::block th -sizing build/tests/sizing_dummy_not_half.tcl}
 } -result {sinter::block: sizing(th_dummy_n_w) is 1.2, but the dummy is drawn at 1.0}
@@ -363,40 +371,46 @@ test block-nodummy {the block without dummies, from the project's sizing} -body 
 
 # clock rows
 
-proc rows_for {inverter delay} {
-    sinter::clockrows [sinter::kitcell sky130_fd_sc_hd__$inverter] [sinter::kitcell sky130_fd_sc_hd__$delay] \
-        [sinter::kitcell $sinter::tapcell]
+proc rows_for {inverter delay pre_b drive_b pre_d drive_d {layouts ""}} {
+    set kinds [sinter::clockkinds {*}[lmap cell [list $inverter $delay $pre_b $drive_b $pre_d $drive_d] {expr {"sky130_fd_sc_hd__$cell"}}]]
+    sinter::clockrows $kinds [expr {$layouts eq "" ? $sinter::clocklayouts : $layouts}] [sinter::kitcell $sinter::tapcell]
 }
 
-test clockrows-project {the project's cells: the clamp inverter on top, fed from s1 on a column of its own} -body {
-    set rows [rows_for inv_6 clkdlybuf4s50_1]
-    lmap key {width top bottom links rising vdd vss} {dict get $rows $key}
-} -result {2484 {tap 0 A 92 B 736 tap 1380 C 1472 tap 2116} {tap 0 Dly 92 tap 828 tap 920 tap 1012 D 1104 E 1748 tap 2392} {A B Dly D D E} {A out trkb B out trkd C in s1 C out clampg D out s1b E out s1} 46 874}
+test clockrows-project {the project's cells: trkd's chain first on top, the clamp inverter after S1} -body {
+    set rows [rows_for inv_6 clkdlybuf4s50_1 inv_2 inv_16 inv_1 inv_6]
+    lmap key {width top bottom links fed rising vdd vss} {dict get $rows $key}
+} -result {3220 {tap 0 PD 92 D 368 tap 1012 PB1 1104 PB2 1380 B 1656 tap 3128} {tap 0 Dly 92 S1B 828 S1 1472 tap 2116 C 2208 tap 2852} {PD D PB1 PB2 PB2 B Dly S1B S1B S1 S1 C} {PD Dly} {D out trkd PB1 in trk B out trkb S1B out s1b S1 out s1 C out clampg} 46 3174}
 
-test clockrows-narrow {an inverter too narrow for two columns: the clamp inverter follows E in the lower row} -body {
-    set rows [rows_for inv_2 clkdlybuf4s50_1]
-    lmap key {width top bottom links} {dict get $rows $key}
-} -result {1748 {tap 0 A 92 B 368 tap 644} {tap 0 Dly 92 D 828 E 1104 C 1380 tap 1656} {A B Dly D D E E C}}
+test clockrows-trk {a chain that starts inside a row takes trk on a column of its own} -body {
+    set rows [rows_for inv_6 clkdlybuf4s50_1 inv_2 inv_16 inv_1 inv_6 {{{PB1 PB2 B C} {Dly S1B S1 PD D}}}]
+    list [dict get $rows fed] [lmap {kind side net} [dict get $rows rising] {expr {$net eq "trk" ? [list $kind $side] : [continue]}}]
+} -result {{PB1 Dly} {{PD in}}}
+
+test clockrows-broken {a chain split across the rows fits nowhere} -body {
+    rows_for inv_6 clkdlybuf4s50_1 inv_2 inv_16 inv_1 inv_6 {{{PB1 PB2 PD} {B D Dly S1B S1 C}}}
+} -returnCodes error -result {sinter::block: the clock cells fit in no arrangement that keeps their metal3 columns apart}
 
 test clockrows-narrowest {the narrower rows win over fewer taps} -body {
-    set rows [rows_for clkinv_1 clkdlybuf4s50_1]
+    set rows [rows_for clkinv_1 clkdlybuf4s50_1 clkinv_1 clkinv_1 clkinv_1 clkinv_1]
     list [dict get $rows width] [dict get $rows added]
-} -result {1656 4}
+} -result {1932 4}
 
 test clockrows-tapspan {a run of cells just longer than the tap span is split by a tap} -body {
     set widths {}
-    foreach span {6.44 6.43} {
+    foreach span {10.12 10.11} {
         set sinter::tapspan $span
-        lappend widths [dict get [rows_for inv_6 clkdlybuf4s50_1] width]
+        lappend widths [dict get [rows_for inv_6 clkdlybuf4s50_1 inv_2 inv_16 inv_1 inv_6] width]
     }
     set widths
 } -cleanup {
     set sinter::tapspan 13.0
-} -result {2484 2576}
+} -result {3220 3312}
 
-test clockrows-none {pins that leave no room for the columns} -body {
-    set cramped [dict create width 644 height 544 labels {A {{46 238}} Y {{-156 238}}}]
-    sinter::clockrows $cramped [sinter::kitcell sky130_fd_sc_hd__clkdlybuf4s50_1] [sinter::kitcell $sinter::tapcell]
+test clockrows-none {a tap span shorter than the widest cell leaves no arrangement} -body {
+    set sinter::tapspan 7.35
+    rows_for inv_6 clkdlybuf4s50_1 inv_2 inv_16 inv_1 inv_6
+} -cleanup {
+    set sinter::tapspan 13.0
 } -returnCodes error -result {sinter::block: the clock cells fit in no arrangement that keeps their metal3 columns apart}
 
 # clock order in the netlists
@@ -489,31 +503,47 @@ proc gates {instances} {
     return [lsort -unique $found]
 }
 
-# the project's standard cells by their part in the clock tree
+# the project's standard cells along each gate's clock path, without the kit's prefix
 proc named {gates} {
-    source sizing/values.tcl
-    set parts [dict create [string map {sky130_fd_sc_hd__ {}} $sizing(th_inv)] inverter \
-        [string map {sky130_fd_sc_hd__ {}} $sizing(th_delay)] delay]
     lsort [lmap entry $gates {
-        list [lindex $entry 0] [lmap model [lindex $entry 1] {expr {[dict exists $parts $model] ? [dict get $parts $model] : $model}}]
+        list [lindex $entry 0] [string map {sky130_fd_sc_hd__ {}} [lindex $entry 1]]
     }]
 }
 
-test clock-th {th: S1 and the clamp through the delay buffer, S2 and the dummies straight from trk} -body {
-    named [gates [instances cells/th.spice th]]
-} -result {{clampn {inverter inverter inverter delay trk}} {dummyn {inverter trk}} {dummyp {inverter inverter trk}} {s1n {inverter inverter delay trk}} {s1p {inverter delay trk}} {s2n {inverter inverter trk}} {s2p {inverter trk}}}
+# the expected paths, from sizing/values.tcl
+proc paths {dummy} {
+    source sizing/values.tcl
+    foreach key {inv delay pre_b drive_b pre_d drive_d} {
+        set $key [string map {sky130_fd_sc_hd__ {}} $sizing(th_$key)]
+    }
+    set paths [list clampn [list $inv $inv $inv $delay trk] s1n [list $inv $inv $delay trk] s1p [list $inv $delay trk] \
+        s2n [list $drive_d $pre_d trk] s2p [list $drive_b $pre_b $pre_b trk]]
+    if {$dummy} {
+        lappend paths dummyn [list $drive_b $pre_b $pre_b trk] dummyp [list $drive_d $pre_d trk]
+    }
+    lsort [lmap {gate path} $paths {list $gate $path}]
+}
+
+test clock-th {th: S1 and the clamp behind the delay buffer, S2 and the dummies from trk through the matched chains} -body {
+    expr {[named [gates [instances cells/th.spice th]]] eq [paths 1]}
+} -result 1
 
 test clock-nodummy {th_nodummy: the same clock tree without dummies} -body {
-    named [gates [instances cells/th_nodummy.spice th_nodummy]]
-} -result {{clampn {inverter inverter inverter delay trk}} {s1n {inverter inverter delay trk}} {s1p {inverter delay trk}} {s2n {inverter inverter trk}} {s2p {inverter trk}}}
+    expr {[named [gates [instances cells/th_nodummy.spice th_nodummy]]] eq [paths 0]}
+} -result 1
+
+test clock-matched {trkb passes three inverters and trkd two, so each line has its own chain} -body {
+    set found [named [gates [instances cells/th.spice th]]]
+    list [llength [lindex [lsearch -inline -index 0 $found s2p] 1]] [llength [lindex [lsearch -inline -index 0 $found s2n] 1]]
+} -result {4 3}
 
 test clock-together {an S1 on the clocks of S2 is found} -body {
     set together [lmap instance [instances cells/th.spice th] {
         lassign $instance name nets model
         expr {$name eq "xs1nx" ? [list $name [lreplace $nets 1 1 trkd] $model] : $instance}
     }]
-    lsearch -all -inline -index 0 [named [gates $together]] s1n
-} -result {{s1n {inverter inverter delay trk}} {s1n {inverter inverter trk}}}
+    llength [lsearch -all -inline -index 0 [named [gates $together]] s1n]
+} -result 2
 
 test clock-two-drivers {a clock line with two drivers fails} -body {
     drive {{xa {trk vss vss vdd vdd s1} sky130_fd_sc_hd__inv_6} {xb {trkb vss vss vdd vdd s1} sky130_fd_sc_hd__inv_6}} s1

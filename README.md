@@ -21,7 +21,9 @@ return its name. `source sinter.tcl` inside Magic, started with the sky130A magi
 
 Device sizes come from the sizing scripts in sizing/, which write sizing/values.tcl and
 doc/sizing.rst. The track-and-hold is described in doc/th.rst, with the results of its pedestal,
-tracking and droop benches (ngspice decks in benches/, run by signoff on the extracted cell). The
+tracking, droop, held and plate benches and the skew of its gate lines (ngspice decks in benches/,
+run by signoff on the extracted cell). The library's calls, their bounds and the tgate bench are
+in doc/library.rst. The
 review findings and what covers them are in doc/design_review.rst, and the CI time in
 doc/ci_budget.rst. Open items are listed in signoff/pending.
 
