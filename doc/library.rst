@@ -140,9 +140,10 @@ with the same stimulus. In each, a is held at vdd/2 by an ideal source and b is 
 a 100 ps ramp. The step of b is its voltage 1 ns after the edges end against its voltage 50 ps
 before they begin.
 
-The on-resistance of the gate at mid-rail is about 10 kohm (tt, from the kit's models), so the time
-constant on the load is about 1 ns and the edges are ten times shorter. With edges that fast the
-channel charge splits evenly between a and b, which is what a half-size dummy is matched to.
+The on-resistance of the gate at mid-rail is about 10 kohm (tt, from a DC run of the schematic gate
+that is not kept in the repository), so the time constant on the load is about 1 ns and the edges
+are ten times shorter. With edges that fast the channel charge splits evenly between a and b, which
+is what a half-size dummy is matched to.
 
 =====================  ==================================================================
 Figure                 Meaning
