@@ -50,8 +50,8 @@ takes the pair with the least worst skew (doc/sizing.rst, matched gate lines).
 The skew bench (benches/skew.sp) drives the extracted th from an ideal trk with the array stand-in
 on the plates and reads the 50 % crossings of trkb and trkd. Skew is positive when trkd comes
 later. No row reads the bench, so ``signoff run`` skips it, and the figures below are from
-``signoff sim signoff/sar8.toml skew --corner CORNER``, with the sizing's schematic figure beside
-them. Before these chains, trkd followed trkb by one inverter, 67 ps to 103 ps later on the
+``signoff sim signoff/sar8.toml skew --corner CORNER`` on the change that added the matched chains,
+with the sizing's schematic figure beside them. Before these chains, trkd followed trkb by one inverter, 67 ps to 103 ps later on the
 schematic.
 
 =======  ===============  =======================  ==================  ====================
@@ -64,8 +64,8 @@ ff_cold  +10.8            -6.7                     258                 +2
 ff_hot   -16.2            -40.7                    283                 -27
 =======  ===============  =======================  ==================  ====================
 
-The extracted lines are about 11 ps later on trkd than the schematic ones, from the wiring. The
-skew at the start of tracking does not touch the held sample.
+On the extracted cell trkd comes about 11 ps later than in the sizing's deck, which holds the
+gate loads but no wiring. The skew at the start of tracking does not touch the held sample.
 
 S2 opens first and sets the sampling instant. S1 opens about 1 ns later, after the delay buffer
 (sizing(th_delay)), so that the channel charge that S2 releases on its inner side still flows to
