@@ -43,7 +43,7 @@ def deck(corner, variant):
     if not os.path.exists(header):
         raise FileNotFoundError(f"{header} is missing; run tclsh sizing/size.tcl first")
     values = records.sizing(os.path.join(ROOT, "sizing", "values.tcl"))
-    load = float(values[f"c_side_{PASSIVE[corner]}_pf"]) + float(values["c_par_pf"])
+    load = float(values[f"c_side_{PASSIVE[corner]}_pf"]) + float(values["c_par_pf"]) + float(values["c_range_pf"])
     cells = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     amplitude = float(values["vfs"]) / 2 * 10 ** (-1 / 20)
     frequency = BIN / SAMPLES / PERIOD

@@ -31,17 +31,21 @@ def scale(values):
     return records.number(values, "lsb_mv", where) * 1e-3, records.number(values, "vfs", where)
 
 
-def pedestal_step(runs, values):
+def pedestal_slope(runs, values):
     table = records.read_table(os.path.join(runs, "pedestal", "tt", "pedestal.txt"), pedestal.COLUMNS)
-    measured = pedestal.figures(table, *scale(values))["nodummy_mid_mv"]
-    expected = records.number(values, "pedestal_hand_mv", "the sizing values")
-    return agree(measured, expected, "th_nodummy step at mid-scale, tt (mV)")
+    # the figures check the levels: both ends and mid-scale
+    pedestal.figures(table, *scale(values))
+    low, high = numpy.argmin(table["in_p"]), numpy.argmax(table["in_p"])
+    rise = (table["bare_x"][high] - table["bare_x"][low]) / (table["in_p"][high] - table["in_p"][low])
+    expected = records.number(values, "pedestal_hand_slope_mv_v", "the sizing values")
+    return agree(rise * 1e3, expected, "th_nodummy step per volt of vinp between the ends of the range, tt (mV/V)")
 
 
 def droop_drift(runs, values):
     table = records.read_table(os.path.join(runs, "droop", "ff_hot", "droop.txt"), droop.COLUMNS)
     figures = droop.figures(table, *scale(values))
-    plate = records.number(values, "c_side_low_pf", "the sizing values") + records.number(values, "c_par_pf", "the sizing values")
+    where = "the sizing values"
+    plate = sum(records.number(values, key, where) for key in ("c_side_low_pf", "c_par_pf", "c_range_pf"))
 
     # nA x ns / pF is mV
     expected = figures["leak_na"] * figures["hold_ns"] / plate / 1e3
@@ -206,7 +210,7 @@ def main(argv):
     runs = argv[1] if len(argv) > 1 else os.path.join(records.ROOT, "build", "signoff", "sar8", "spec")
     try:
         values = records.sizing(argv[2]) if len(argv) > 2 else records.sizing()
-        results = [pedestal_step(runs, values), droop_drift(runs, values)]
+        results = [pedestal_slope(runs, values), droop_drift(runs, values)]
         results += plate_checks(runs, values)
         results += [held_edge(runs, corner) for corner in HELD_CORNERS]
     except (OSError, ValueError) as error:

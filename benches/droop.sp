@@ -3,7 +3,7 @@
 .include load.spice
 
 .param t_hold=5n t_move={t_hold + 20.8n} t_start={t_move + 2n} t_end={t_move + 320n}
-.param gain={1 + c_par_pf / c_side_nom_pf}
+.param gain={1 + (c_par_pf + c_range_pf) / c_side_nom_pf}
 .csparam t_start={t_start}
 .csparam t_end={t_end}
 .csparam t_move={t_move}

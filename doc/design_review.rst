@@ -27,7 +27,8 @@ Findings of the first review
      - Low-threshold devices in both switches of a series arrangement, the tracking-distortion
        rule and a 10 mV R_on sweep in the sizing, a T/H-only FFT at every corner before layout.
      - sizing steps 4 and 5 (``tclsh sizing/size.tcl``) and tests/sizing.test. The tracking bench
-       on the extracted th gives 57.8 dB at ss_cold against its 56 dB row (doc/th.rst). The fft
+       on the extracted th gives 58.15 dB at ss_cold against its 56 dB row (Track-and-hold, measured
+       on the extracted cell). The fft
        row at ss_cold is not built yet.
    * - 2
      - At ff and 125 C the off PMOS leaks into a top plate that has moved toward 0.9 V while the
@@ -37,7 +38,7 @@ Findings of the first review
        the inner node clamped to vss during hold, so the low-threshold PMOS that faces the top
        plate is reverse biased.
      - sizing step 6 and tests/sizing.test. The droop bench on the extracted th gives at most
-       0.022 LSB (ff_hot) against its 0.25 LSB row, with the inputs at both ends (doc/th.rst). The
+       0.042 LSB (ff_hot) against its 0.25 LSB row, with the inputs at both ends (Track-and-hold). The
        rail codes of the carries bench and the fft row at ff_hot are not built yet. The series
        arrangement leaves the hazard of finding 16 open.
    * - 3
@@ -46,7 +47,7 @@ Findings of the first review
      - critical
      - Damped decoupling, a 100 CPU-minute allocation, measurement at every bench landing, faults
        aimed at the smallest cell.
-     - doc/ci_budget.rst, measured with ``taskset -c 0,1``. The decoupling belongs to sar8, which
+     - CI budget, measured with ``taskset -c 0,1``. The decoupling belongs to sar8, which
        is not built yet.
    * - 4
      - With one unit removed from X's stage-7 capacitor that starts at VDD, code 128 becomes
@@ -118,8 +119,10 @@ Findings of the sizing
      - A longer S2 PMOS trades the drift for channel charge and meets neither bound at any length
        from 0.35 um to 1.0 um. The plan now answers it with the range capacitor of findings 19
        and 21.
-     - reported by the sizing as not met, named in doc/th.rst, and carried by the open sndr row
-       (sar8:spec:sndr) until the fft bench exists
+     - The full-scale rule of the sizing keeps the top of the range 0.3 V below VDD: a plate
+       sampled there moves 0.42 mV at 1.8 V and 0.75 mV at 1.62 V by the first DAC move at ff_hot
+       (Sampling network sizing, full scale). On the extracted th the held bench finds at most
+       0.48 mV of drift at ff_hot by then (Track-and-hold, held).
    * - 17
      - With S1 and S2 opening on the same clock lines, the charge that S2 releases on its inner
        side is trapped, and the held-sample SNDR 5 ns after the edge falls to 36.9 dB to 43.6 dB
@@ -127,7 +130,7 @@ Findings of the sizing
      - major
      - S1 opens about 1 ns after S2, through a sky130_fd_sc_hd__clkdlybuf4s50_1, and the clamp
        after S1. The held SNDR is then 47.4 dB to 55.9 dB.
-     - ``python3 benches/clock_order.py CORNER as_built|together`` (doc/th.rst). LVS holds the
+     - ``python3 benches/clock_order.py CORNER as_built|together`` (Track-and-hold, clocks). LVS holds the
        layout to the netlist's clock tree, and tests/primitives.test traces every gate to trk.
 
 Findings of the track-and-hold review
@@ -150,27 +153,26 @@ capacitor (rows 26 to 30).
        held-sample SNDR 5 ns after the hold edge at the ff corners.
      - major
      - Equal-edge drivers for S2 and the dummy.
-     - trkb and trkd come from chains of matched delay chosen by the sizing (doc/sizing.rst,
-       matched gate lines). The skew bench gives -16 ps to +30 ps on the extracted th, and the
-       held bench 56.7 dB to 62.8 dB at the four corners other than ff_hot, 3.6 dB to 11.6 dB more
-       than with the one-inverter skew (doc/th.rst).
+     - trkb and trkd come from chains of matched delay chosen by the sizing (Sampling network
+       sizing, matched gate lines). The skew bench gives +11 ps to +19 ps at the hold edge on the
+       extracted th, and the held bench 57.8 dB to 72.8 dB over the corners (Track-and-hold).
    * - 19
      - A plate sampled near VDD faces the off PMOS of S2 until the first DAC move, and the held
        SNDR at ff_hot falls to about 41 dB by then.
      - critical
      - First DAC move 20.8 ns after the hold edge, and a range capacitor that keeps the input
        range about 0.3 V below VDD.
-     - The sizing's early window is taken at 20.8 ns (37.4 mV, not met, doc/sizing.rst). The held
-       bench reads the sample at 20.8 ns against a 53 dB row, missed at ff_hot only (40.7 dB, a
-       drift of 39 mV). The full-scale rule and the range capacitor are not built yet.
+     - The full-scale rule sets V_FS = 1.2 V with a range capacitor of 0.4199 pF a plate, which the
+       benches carry as an ideal capacitor until the cdac exists. The held bench reads the sample
+       at 20.8 ns and meets its 53 dB row at every corner, 57.8 dB (ss_cold) to 72.8 dB (ff_hot).
    * - 20
      - The dummy is on for the whole conversion, so its channel is a voltage-dependent top-plate
        capacitor worth up to 0.66 LSB of INL.
      - critical
      - Plate bench, a 0.25 LSB row on its INL, its curve in the linearity loop, a smaller dummy.
-     - The plate bench writes the curve and gives 0.061 LSB (ss_cold) to 0.593 LSB (ff_cold)
-       against its 0.25 LSB row (doc/th.rst). The smaller dummy and the linearity loop are not
-       built yet.
+     - The plate bench writes the curve and gives 0.054 LSB (ss_cold) to 0.202 LSB (ff_cold)
+       against its 0.25 LSB row, with the S2 PMOS and dummy at 0.3 of their earlier width
+       (Track-and-hold, plate). The linearity loop is not built yet.
    * - 21
      - The pedestal row fails at ff_hot near the top of the range, where the early-window leakage
        adds to the step, and the dummy_deleted fault then proves nothing.
@@ -178,8 +180,8 @@ capacitor (rows 26 to 30).
      - Range capacitor, the pedestal read at the bit-7 strobe at both ends of the range, droop at
        both ends.
      - The pedestal bench reads both ends at the bit-7 strobe and the droop bench both ends. The
-       row is met at ss_hot only (0.21 LSB to 1.42 LSB with the matched chains), and the fault
-       stands on signoff/pending as finding 21 foresaw (doc/th.rst).
+       row is met at every corner, 0.17 LSB to 0.35 LSB, and the dummy_deleted fault fails it with
+       th_nodummy's 1.05 LSB to 2.25 LSB (Track-and-hold).
    * - 22
      - A common-mode step of the plates after the hold edge narrows the range and adds a designed
        step to the pedestal.
@@ -199,43 +201,51 @@ capacitor (rows 26 to 30).
        difference.
      - major
      - Tracking rule at LSB/8, plate rule as an INL per corner.
-     - The tracking bench measures the difference of the plates (57.8 dB at ss_cold, least,
-       doc/th.rst). The rule at LSB/8 in the sizing is not built yet.
+     - The sizing's spread rule is at LSB/8 with A of one side and R of S1 and S2 in series
+       (0.372 ns, tests/sizing.test). No attempt meets that bound, and the transient of the
+       sizing, with the 56 dB of the tracking row, is taken as the rule (Sampling network sizing,
+       attempts). The tracking bench measures the difference of the plates, 58.15 dB at ss_cold
+       at least, and the plate bench gives the INL per corner.
    * - 25
      - The CI table had no rows for the th benches.
      - major
      - th bench row, measured at each landing.
-     - doc/ci_budget.rst
+     - CI budget
    * - 26
      - The range capacitor grows the plate 1.5 times while R_on peaks near the common mode, so
        tracking loses margin.
      - major
      - The tracking transient bounds the plate as well as the switch.
-     - The tracking bench runs on the array stand-in. The range capacitor is not built yet.
+     - The tracking bench runs on the array stand-in with the range capacitor and gives
+       58.15 dB at ss_cold. A deep n-well S2 NMOS tracked at 65.1 dB after extraction but carried
+       the inner node's swing onto the plate and missed the pedestal row; the final S2 NMOS is in
+       the substrate, with S1 and S2 NMOS 1.5 times as wide (Track-and-hold, redesign).
    * - 27
      - A fixed 0.9 V common mode does not follow VDD, so at 1.62 V the top of the range comes
        within 0.18 V of VDD.
      - major
      - Common mode VDD/2 in every bench, the full-scale rule checked at 1.62 V too.
-     - The pedestal, tracking, droop, held and plate benches take VDD/2 from the corner's supply. The rule at
-       1.62 V is not built yet.
+     - The pedestal, tracking, droop, held and plate benches take VDD/2 from the corner's supply,
+       and the full-scale rule holds at 1.62 V too, at 36 % of LSB/4 (Sampling network sizing,
+       full scale).
    * - 28
      - The tracking bound can be read with the differential amplitude, which halves it.
      - minor
      - The rule names A as the amplitude of one side and R as S1 and S2 in series.
-     - The sizing takes the amplitude of one side from the full scale (doc/sizing.rst). The
-       LSB/8 form of the rule is not built yet.
+     - The sizing takes the amplitude of one side from the full scale and R as S1 and S2 in
+       series, at LSB/8 (tests/sizing.test, spread-hand).
    * - 29
      - The CI table counted the carries bench at tt only.
      - minor
      - Timing and carries row widened to 20 minutes.
-     - doc/ci_budget.rst
+     - CI budget
    * - 30
      - The full-scale formula named the switched capacitance, and the MSB-fault reason used the
        wrong factor.
      - minor
      - Formula and reason corrected.
-     - not built yet (cdac, linearity loop)
+     - The full-scale rule of the sizing counts all 256 units (tests/sizing.test, range-hand). The
+       MSB-fault reason waits for the cdac and the linearity loop.
 
 Cases of the second review
 --------------------------
@@ -256,7 +266,7 @@ for them, and each stands in signoff/pending with the rule it needs.
      - Top-plate parasitics divide the DAC steps but not the sampled input, so the last transitions
        move inward by the ratio of the parasitic to the total top-plate capacitance (about 6 LSB at
        each end for 5 %). Endpoint DNL and INL remove the gain error, so no row sees it, and rail
-       codes saturate before droop can show. With the 1.3 um unit of doc/sizing.rst (1.077 pF a
+       codes saturate before droop can show. With the 1.3 um unit of the sizing notes (1.077 pF a
        side at tt) the hold-state parasitic of S2, the dummy, the comparator allowance and the
        wiring allowance is about 104 fF, 8.8 % of the total. The last transition then falls from
        1.786 V to about 1.63 V differential, 1.7 LSB above the 1.604 V peak of the -1 dBFS sine.
@@ -264,7 +274,10 @@ for them, and each stands in signoff/pending with the rule it needs.
      - A project row on the first and last transitions against the ideal ±1.8 V scale. The unit
        and terminating capacitance are sized with every top-plate parasitic counted, which the
        sized unit does not yet do. The droop codes are taken inside the unsaturated range.
-     - not built yet (brief:case:range)
+     - not built yet (brief:case:range). The range capacitor now sets the full scale at plus or
+       minus 1.2 V with the parasitics of the sizing counted, and by hand the -1 dBFS peak of
+       1.0695 V leaves 13.9 LSB to each end of the range (Sampling network sizing, full scale).
+       The extracted cdac and the row are not built yet.
    * - 13
      - A stage-7 driver that leaves LSB/2 at the strobe moves the 63/64 transition by 0.5 LSB while
        the 64/65 transition is decided later on a settled DAC, so code 64 alone uses the whole DNL
@@ -285,3 +298,35 @@ for them, and each stands in signoff/pending with the rule it needs.
        SR delay, and each timing input chosen so that its critical decision differs from the
        previous one.
      - not built yet (brief:case:sr_timing)
+
+Found in the redesign
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An S2 NMOS in a deep n-well with its p-well on the inner node has no body effect, but the
+       clamp takes that well from the input to vss after the hold edge, and the junctions of the
+       plate-side diffusions in it carry the swing onto the plate. The extracted attempt3 missed
+       the pedestal row at every corner (0.62 LSB to 0.85 LSB); its schematic, with no diffusion
+       area, gave 0.20 LSB.
+     - critical
+     - The well step rule in the sizing (LSB/4); the S2 NMOS and its dummy in the substrate, with
+       S1 and S2 NMOS 1.5 times as wide for the tracking that the body effect costs.
+     - The sizing's well step and its tests (tests/sizing.test), and the pedestal bench on the
+       extracted th, 0.17 LSB to 0.35 LSB (Track-and-hold, redesign).
+   * - R2
+     - 3.7 fF of wiring between the inner node and the top plate in the extracted th carries the
+       same clamp swing, about 2.3 mV per volt at tt, and it is now the largest part of the
+       pedestal (3.3 mV of difference at ff_cold, the row's worst figure).
+     - minor
+     - None yet: the row is met with 0.15 LSB to spare. A layout that routes the inner node away
+       from the plate would take most of it.
+     - The pedestal bench (Track-and-hold, measured on the extracted cell).

@@ -30,7 +30,7 @@ b      the other side, where the dummies sit
 clk    NMOS gate, dummy PMOS gate; high closes the switch
 clkb   PMOS gate, dummy NMOS gate; the complement of clk
 vdd    n-well taps
-vss    substrate taps
+vss    substrate taps; none with ``-nbody a``
 =====  ======================================================
 
 =========  ===================================  =============  ====================================
@@ -46,6 +46,7 @@ Argument   Meaning                              Default        Accepted
 -ndev      NMOS device, in place of -dev                       nfet_01v8, nfet_01v8_lvt
 -pdev      PMOS device, in place of -dev                       pfet_01v8, pfet_01v8_lvt
 -fingers   fingers in each row                  1              1 to 64
+-nbody     NMOS body                            vss            vss, a
 =========  ===================================  =============  ====================================
 
 The device names may carry the kit's prefix ``sky130_fd_pr__``. A width is shared evenly by the
@@ -67,9 +68,19 @@ device check puts on one gate. For example, ``sinter::tgate -dummy half -w 1e9``
 with ``-w 20 in 1 -fingers gives fingers of 20 um, over the most of 13 um; use more -fingers or a
 smaller -w``.
 
+With ``-nbody a`` the NMOS row, its dummy and its tap strip sit in a deep n-well, and the tap strip
+of that p-well goes to the a column, so an NMOS driven from a has no body effect. An n-well ring
+1.43 um wide surrounds the p-well, from 0.4 um outside the deep n-well to 1.03 um inside it
+(nwell.5a, nwell.6). It joins the PMOS well, so the deep n-well covers the PMOS row too, and it
+carries an n-well tap frame round the whole cell whose top side is the PMOS row's tap strip. The
+cell then has no vss. Any other n-well must keep 4.5 um from the deep n-well (nwell.7), which lies
+0.4 um inside the cell's edge. The p-well follows a, so a swing of a while the gate is off reaches b
+through the junctions of the b-side diffusions and of the dummy. th tried this gate for S2 and
+dropped it for that reason (Track-and-hold, redesign).
+
 The cell is named from its devices, for example tg_n1x0p15_p2x0p15_f1_half for the example call
 (NMOS 1 um by 0.15 um, PMOS 2 um by 0.15 um, one finger, half-size dummy). Low-threshold devices
-appear as nlvt and plvt.
+appear as nlvt and plvt, and a cell with ``-nbody a`` ends in _dnw.
 
 Tap ring
 --------
@@ -121,6 +132,11 @@ tgate_widest             ``sinter::tgate -dummy half -w 104          widest fing
 tgate_long               ``sinter::tgate -dummy half -w 1.68         longest gates (29 um),
                          -pw 1.68 -l 29 -pl 29 -dev lvt              smallest dummy finger
                          -fingers 2``                                (0.42 um)
+tgate_deep_nwell         ``sinter::tgate -dummy half -w 8.32         NMOS body on a in a deep
+                         -l 0.25 -pw 12.32 -pl 0.35 -dev lvt         n-well, the S2 of th with its
+                         -fingers 8 -nbody a``                       dummy
+tgate_deep_nwell_single  ``sinter::tgate -dummy none -w 0.42         the same at the smallest
+                         -pw 0.42 -fingers 1 -nbody a``              single finger, svt
 ring_p_smallest          p ring around the cell of tgate_smallest    p ring, small gate
 ring_p_long              p ring around the cell of tgate_long        p ring, large gate
 ring_n_smallest          n ring around the cell of tgate_smallest    n ring, small gate

@@ -317,9 +317,14 @@ proc sinter::trackhold {cell values dummy} {
     if {![info exists th_clamp_fingers]} {
         set th_clamp_fingers 1
     }
+    if {![info exists th_s2_n_body]} {
+        set th_s2_n_body vss
+    }
+    choice $call sizing(th_s2_n_body) $th_s2_n_body {vss inner}
     set common [list -ndev $th_n_dev -pdev $th_p_dev -fingers $th_fingers]
     set first [tgate -dummy none -w $th_s1_n_w -l $th_s1_n_l -pw $th_s1_p_w -pl $th_s1_p_l {*}$common]
-    set second [tgate -dummy [expr {$dummy ? "half" : "none"}] -w $th_s2_n_w -l $th_s2_n_l -pw $th_s2_p_w -pl $th_s2_p_l {*}$common]
+    set second [tgate -dummy [expr {$dummy ? "half" : "none"}] -w $th_s2_n_w -l $th_s2_n_l -pw $th_s2_p_w -pl $th_s2_p_l {*}$common \
+        -nbody [expr {$th_s2_n_body eq "inner" ? "a" : "vss"}]]
     set clamp [nswitch $th_clamp_dev $th_clamp_w $th_clamp_l $th_clamp_fingers]
     set kinds [clockkinds $th_inv $th_delay $th_pre_b $th_drive_b $th_pre_d $th_drive_d]
     set tap [kitcell $tapcell]
@@ -327,6 +332,9 @@ proc sinter::trackhold {cell values dummy} {
 
     start $cell
     set gap [u 1.5]
+    # an S2 in a deep n-well keeps 4.1 um from its neighbours, because nwell.7 asks 4.5 um from the
+    # deep n-well to any other n-well and the deep n-well lies 0.4 um inside S2's edge
+    set apart [expr {$th_s2_n_body eq "inner" ? [u 4.1] : $gap}]
     set column [u 0.4]
 
     # placement: each side's switches and clamp, and the clock cells between the sides
@@ -340,6 +348,9 @@ proc sinter::trackhold {cell values dummy} {
     set straps {}
     foreach side {x y} input {vinp vinn} output {topx topy} {
         foreach part [list $first $second $clamp] role {first second clamp} {
+            if {$role eq "second"} {
+                set x [expr {$x - $gap + $apart}]
+            }
             place $part $x 0
             set nets [dict get {
                 first {a input b mid clk s1 clkb s1b vdd vdd}
@@ -356,7 +367,7 @@ proc sinter::trackhold {cell values dummy} {
                 set net [string map [list input $input output $output mid mid$side] [dict get $nets $name]]
                 lappend columns $net [expr {$x + ($x1 + $x2) / 2}] $y2
             }
-            set x [expr {$x + [lindex [bbox $part] 2] + $gap}]
+            set x [expr {$x + [lindex [bbox $part] 2] + ($role eq "second" ? $apart : $gap)}]
         }
         if {$side eq "x"} {
             set rowx $x

@@ -24,6 +24,13 @@ proc build_cells {} {
         set corner($name) [{*}$call]
         lappend tops [sinter::expose $corner($name) $name $ports]
     }
+    # the NMOS row in a deep n-well, its p-well on a, so the cell has no vss
+    foreach {name call} {
+        tgate_deep_nwell {sinter::tgate -dummy half -w 8.32 -l 0.25 -pw 12.32 -pl 0.35 -dev lvt -fingers 8 -nbody a}
+        tgate_deep_nwell_single {sinter::tgate -dummy none -w 0.42 -pw 0.42 -fingers 1 -nbody a}
+    } {
+        lappend tops [sinter::expose [{*}$call] $name {a b clk clkb vdd}]
+    }
     foreach {name type around} {
         ring_p_smallest p tgate_smallest
         ring_p_long p tgate_long

@@ -50,16 +50,7 @@ proc sinter::ringpaint {type x1 y1 x2 y2} {
     set bottom [expr {$y1 - $clearance - $half}]
     set top [expr {$y2 + $clearance + $half}]
 
-    foreach {layer width inset} [list $diffusion 0.41 -0.205 $contact 0.17 0.5 li 0.17 -0.085 mcon 0.17 0.6 m1 0.29 -0.145] {
-        set across [expr {[u $width] / 2}]
-        set inset [u $inset]
-        foreach y [list $bottom $top] {
-            rect $layer [expr {$left + $inset}] [expr {$y - $across}] [expr {$right - $inset}] [expr {$y + $across}]
-        }
-        foreach x [list $left $right] {
-            rect $layer [expr {$x - $across}] [expr {$bottom + $inset}] [expr {$x + $across}] [expr {$top - $inset}]
-        }
-    }
+    tapframe $diffusion $contact $left $bottom $right $top
     if {$type eq "n"} {
         set grow [u 0.45]
         foreach y [list $bottom $top] {
@@ -72,4 +63,19 @@ proc sinter::ringpaint {type x1 y1 x2 y2} {
     set metal [u 0.145]
     return [dict create left $left right $right bottom $bottom top $top \
         pin [list m1 $left [expr {$bottom - $metal}] $right [expr {$bottom + $metal}]]]
+}
+
+# A closed tap frame of the given diffusion and contact, with contacts up to metal1 all round, on
+# the centre lines left, bottom, right and top.
+proc sinter::tapframe {diffusion contact left bottom right top} {
+    foreach {layer width inset} [list $diffusion 0.41 -0.205 $contact 0.17 0.5 li 0.17 -0.085 mcon 0.17 0.6 m1 0.29 -0.145] {
+        set across [expr {[u $width] / 2}]
+        set inset [u $inset]
+        foreach y [list $bottom $top] {
+            rect $layer [expr {$left + $inset}] [expr {$y - $across}] [expr {$right - $inset}] [expr {$y + $across}]
+        }
+        foreach x [list $left $right] {
+            rect $layer [expr {$x - $across}] [expr {$bottom + $inset}] [expr {$x + $across}] [expr {$top - $inset}]
+        }
+    }
 }

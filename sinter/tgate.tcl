@@ -18,7 +18,7 @@ proc sinter::fingerroom {model fingers} {
 
 proc sinter::tgate {args} {
     set call sinter::tgate
-    set given [options $call {-dummy "" -w "" -l "" -pw "" -pl "" -dev svt -ndev "" -pdev "" -fingers 1} $args]
+    set given [options $call {-dummy "" -w "" -l "" -pw "" -pl "" -dev svt -ndev "" -pdev "" -fingers 1 -nbody vss} $args]
     dict with given {}
 
     if {${-dummy} eq ""} {
@@ -33,6 +33,7 @@ proc sinter::tgate {args} {
     set nmodel [model $call -ndev [expr {${-ndev} eq "" ? "nfet_01v8$suffix" : ${-ndev}}] n]
     set pmodel [model $call -pdev [expr {${-pdev} eq "" ? "pfet_01v8$suffix" : ${-pdev}}] p]
     set fingers [count $call -fingers ${-fingers} 1 $sinter::most_fingers]
+    choice $call -nbody ${-nbody} {vss a}
 
     set total [expr {$sinter::most_fingers * $sinter::widest}]
     set nw [length $call -w ${-w} [kit $nmodel wmin] $total]
@@ -48,12 +49,12 @@ proc sinter::tgate {args} {
         dict set rows $row [dict create model $model width $finger length $length dummy $spare]
     }
 
-    set cell tg_[dict get $sinter::models $nmodel][tag $nw]x[tag $nl]_[dict get $sinter::models $pmodel][tag $pw]x[tag $pl]_f${fingers}_${-dummy}
+    set cell tg_[dict get $sinter::models $nmodel][tag $nw]x[tag $nl]_[dict get $sinter::models $pmodel][tag $pw]x[tag $pl]_f${fingers}_${-dummy}[expr {${-nbody} eq "a" ? "_dnw" : ""}]
     if {[exists $cell]} {
         return $cell
     }
     drawing {
-        switchcell $cell $rows $fingers {a a b b clk clk clkb clkb vdd vdd vss vss}
+        switchcell $cell $rows $fingers {a a b b clk clk clkb clkb vdd vdd vss vss} ${-nbody}
     }
 }
 
@@ -79,8 +80,11 @@ proc sinter::split_width {call option total fingers part least} {
 # Each row dict has model, width and length of one finger, and dummy, the width of a dummy finger or 0.
 # Source and drain buses run in metal2 over the fingers, gate rails in metal2 beside them, and every net
 # leaves on a metal3 column that spans the cell: clk and a on the left, b and clkb on the right.
-# names maps a, b, clk, clkb and vdd to the cell's port names.
-proc sinter::switchcell {cell rows fingers names} {
+# names maps a, b, clk, clkb, vdd and vss to the cell's port names. With body a, which needs the PMOS row,
+# the NMOS row sits in a deep n-well and its p-well tap goes to a instead of vss. An n-well ring round
+# that p-well joins the PMOS well and carries an n-well tap frame round the whole cell, and the cell
+# has no vss.
+proc sinter::switchcell {cell rows fingers names {body vss}} {
     set devices {}
     foreach row [dict keys $rows] {
         dict with rows $row {
@@ -92,6 +96,7 @@ proc sinter::switchcell {cell rows fingers names} {
     }
     set withp [dict exists $rows p]
     set withdummy [dict exists $devices n dummy]
+    set isolated [expr {$body eq "a"}]
     start $cell
 
     set column [u 0.4]
@@ -103,8 +108,12 @@ proc sinter::switchcell {cell rows fingers names} {
     # a single finger's two buses meet end to end, so their vias take metal2 pads above and below instead
     set lift [expr {$fingers > 1 ? $inset : [u 0.19]}]
 
+    # an isolated p-well starts under the a column, and its n-well ring, 1.43 um wide (0.4 um outside
+    # the deep n-well and 1.03 um inside), takes the cell's left and bottom edges
+    set ring [expr {$isolated ? [u 1.43] : 0}]
+
     # columns and connectors, left side
-    set x(clk) [u 0.2]
+    set x(clk) [expr {max([u 0.2], $ring - [u 0.7])}]
     set x(a) [expr {$x(clk) + [u 0.7]}]
     set connect [expr {$x(a) + [u 0.6]}]
 
@@ -129,7 +138,7 @@ proc sinter::switchcell {cell rows fingers names} {
     # NMOS row: strip bottoms level, gate rail through the bottom bars
     set main [dict get $devices n main]
     set gap [expr {[shape $main bottom] - [pad_row $main bottom]}]
-    set y(ptap) [u 0.35]
+    set y(ptap) [expr {$ring + [u 0.35]}]
     set y(rail) [expr {$y(ptap) + [u 0.6]}]
     set floor [expr {$y(rail) + $gap}]
     set top 0
@@ -235,10 +244,29 @@ proc sinter::switchcell {cell rows fingers names} {
         pin $cell [dict get $names $net] {*}$box
     }
 
-    # tap strips: substrate under the NMOS row, n-well over the PMOS row
+    # tap strips: substrate or p-well under the NMOS row, n-well over the PMOS row
     set x1 [expr {$connect - [u 0.3]}]
     set middle [expr {($connect + $x(b)) / 2}]
-    set taps [list vss psd psc $y(ptap)]
+    set taps {}
+    if {$isolated} {
+        # p-well tap on the a column
+        set strip [tapstrip psd psc $x1 $y(ptap) $right]
+        rect m1 [expr {$x(a) - [u 0.16]}] [lindex $strip 1] [lindex $strip 2] [lindex $strip 3]
+        stack m1 m3 $x(a) $y(ptap)
+
+        # n-well ring and deep n-well
+        set left [expr {$x(a) - $ring}]
+        set inner [expr {$right + [u 0.3]}]
+        set outer [expr {$inner + $ring}]
+        rect nwell $left 0 $x(a) $height
+        rect nwell $inner 0 $outer $height
+        rect nwell $left 0 $outer $ring
+        set overhang [u 0.4]
+        rect dnwell [expr {$left + $overhang}] $overhang [expr {$outer - $overhang}] [expr {$height - $overhang}]
+        tapframe nsd nsc [expr {$left + $ring / 2}] [expr {$ring / 2}] [expr {$inner + $ring / 2}] $y(tap)
+    } else {
+        lappend taps vss psd psc $y(ptap)
+    }
     if {$withp} {
         rect nwell [expr {$x1 - [u 0.3]}] $well [expr {$right + [u 0.3]}] $height
         lappend taps vdd nsd nsc $y(tap)

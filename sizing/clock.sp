@@ -1,4 +1,4 @@
-* standard-cell inverters driving the S2 gate lines
+* standard-cell inverters driving the S1 PMOS gate line
 .include "@HEADER@"
 .include "@CELLS@"
 .temp @TEMP@

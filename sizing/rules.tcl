@@ -79,9 +79,26 @@ proc sizer::amplitude {dbfs} {
     return [expr {$full_scale / 2.0 * pow(10, $dbfs / 20.0)}]
 }
 
+# A is the amplitude of one side, and the spreads of both sides add in the difference
 proc sizer::spread_tau_max {lsb frequency amplitude} {
     variable pi
-    return [expr {$lsb / 4.0 / (2 * $pi * $frequency * $amplitude)}]
+    return [expr {$lsb / 8.0 / (2 * $pi * $frequency * $amplitude)}]
+}
+
+# greatest and least of values whose positions lie in the range, both ends included
+proc sizer::range_extremes {xs ys low high} {
+    set inside {}
+    set values {}
+    foreach x $xs y $ys {
+        if {$x >= $low - 1e-9 && $x <= $high + 1e-9} {
+            lappend inside $x
+            lappend values $y
+        }
+    }
+    if {[llength $inside] < 2} {
+        error "range_extremes: fewer than two points from $low V to $high V"
+    }
+    return [list [greatest $inside $values] [least $inside $values]]
 }
 
 proc sizer::spread_ok {capacitance r_max r_min tau_max} {
@@ -95,6 +112,150 @@ proc sizer::droop {current time capacitance} {
 
 proc sizer::droop_ok {step lsb} {
     return [expr {$step < $lsb / 4.0}]
+}
+
+# well step: with S2's p-well on the inner node, the clamp takes the well from the input to vss
+# after the hold edge, and the plate-side junctions in that well carry the swing onto the plate
+proc sizer::well_step {junction high capacitance} {
+    return [expr {$junction * $high / $capacitance}]
+}
+
+proc sizer::well_ok {step lsb} {
+    return [expr {$step <= $lsb / 4.0}]
+}
+
+# full scale: the range capacitor that brings 256 units to V_FS, and the largest V_FS on the grid
+# whose top-of-range plate moves less than LSB/4 before the first DAC move at every supply
+proc sizer::range_capacitance {full_scale supply array others} {
+    set range [expr {$array * $supply / $full_scale - $array - $others}]
+    if {$range < 0} {
+        error [format "a full scale of %g V needs a negative range capacitor (%.3g F)" $full_scale $range]
+    }
+    return $range
+}
+
+# sweeps: a dict of supply -> {levels currents}; plate: full scale -> plate capacitance
+proc sizer::full_scale_drift {sweeps full_scale nominal plate time} {
+    set worst {}
+    dict for {supply sweep} $sweeps {
+        lassign $sweep levels currents
+        set scaled [expr {$full_scale * $supply / $nominal}]
+        set top [expr {($supply + $scaled) / 2.0}]
+        if {$top < [lindex $levels 0] - 1e-9 || $top > [lindex $levels end] + 1e-9} {
+            error [format "full_scale_drift: top of range %.3f V lies outside the sweep at %g V" $top $supply]
+        }
+        set current [interpolate $levels $currents $top]
+        set step [droop $current $time [{*}$plate $full_scale]]
+        set share [expr {$step / (2 * $scaled / 256 / 4.0)}]
+        if {$worst eq {} || $share > [lindex $worst 2]} {
+            set worst [list $supply $step $share $top $current]
+        }
+    }
+    return $worst
+}
+
+proc sizer::pick_full_scale {sweeps grid nominal plate time} {
+    set chosen {}
+    foreach full_scale $grid {
+        lassign [full_scale_drift $sweeps $full_scale $nominal $plate $time] supply step share
+        if {$share < 1.0 && ($chosen eq {} || $full_scale > $chosen)} {
+            set chosen $full_scale
+        }
+    }
+    if {$chosen eq {}} {
+        error "no full scale on the grid [join $grid {, }] V keeps the plate within LSB/4"
+    }
+    return $chosen
+}
+
+proc sizer::interpolate {xs ys x} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 2} {
+        error "interpolate: [llength $xs] positions for [llength $ys] values"
+    }
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        set x1 [lindex $xs $index]
+        if {$x <= $x1 + 1e-12 || $index == [llength $xs] - 1} {
+            set x0 [lindex $xs [expr {$index - 1}]]
+            set y0 [lindex $ys [expr {$index - 1}]]
+            set y1 [lindex $ys $index]
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+}
+
+# plate linearity: endpoint INL of an ideal converter whose two plates follow the capacitance
+# curve around the common mode, as benches/plate.py works it
+proc sizer::plate_charge {levels caps} {
+    set total 0.0
+    set charges [list 0.0]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set step [expr {[lindex $levels $index] - [lindex $levels $index-1]}]
+        set total [expr {$total + $step * ([lindex $caps $index] + [lindex $caps $index-1]) / 2.0}]
+        lappend charges $total
+    }
+    return $charges
+}
+
+proc sizer::charge_at {levels caps charges voltage} {
+    set last [expr {[llength $levels] - 2}]
+    set index 0
+    while {$index < $last && [lindex $levels $index+1] <= $voltage} {
+        incr index
+    }
+    set offset [expr {$voltage - [lindex $levels $index]}]
+    set slope [expr {([lindex $caps $index+1] - [lindex $caps $index]) / ([lindex $levels $index+1] - [lindex $levels $index])}]
+    return [expr {[lindex $charges $index] + [lindex $caps $index] * $offset + $slope * $offset * $offset / 2.0}]
+}
+
+proc sizer::moved_charge {levels caps charges common difference} {
+    set high [charge_at $levels $caps $charges [expr {$common + $difference / 2.0}]]
+    set low [charge_at $levels $caps $charges [expr {$common - $difference / 2.0}]]
+    return [expr {($high - $low) / 2.0}]
+}
+
+proc sizer::plate_inl {levels caps common full_scale} {
+    if {[llength $levels] != [llength $caps] || [llength $levels] < 3} {
+        error "plate_inl: [llength $levels] levels for [llength $caps] capacitances"
+    }
+    foreach cap $caps {
+        if {![string is double -strict $cap] || $cap <= 0} {
+            error "plate_inl: capacitance '$cap' is not positive"
+        }
+    }
+    if {$common - $full_scale / 2.0 < [lindex $levels 0] - 1e-9 || $common + $full_scale / 2.0 > [lindex $levels end] + 1e-9} {
+        error "plate_inl: the range lies outside the sweep"
+    }
+    set charges [plate_charge $levels $caps]
+    set least [moved_charge $levels $caps $charges $common [expr {-$full_scale}]]
+    set greatest [moved_charge $levels $caps $charges $common $full_scale]
+
+    # transitions by bisection, the moved charge rising with the input
+    set edges {}
+    for {set code 1} {$code < 256} {incr code} {
+        set target [expr {$least + $code * ($greatest - $least) / 256.0}]
+        set below [expr {-$full_scale}]
+        set above $full_scale
+        for {set pass 0} {$pass < 50} {incr pass} {
+            set middle [expr {($below + $above) / 2.0}]
+            if {[moved_charge $levels $caps $charges $common $middle] < $target} {
+                set below $middle
+            } else {
+                set above $middle
+            }
+        }
+        lappend edges [expr {($below + $above) / 2.0}]
+    }
+
+    # endpoint line through the first and last transition
+    set first [lindex $edges 0]
+    set width [expr {([lindex $edges end] - $first) / 254.0}]
+    set worst 0.0
+    set index 0
+    foreach edge $edges {
+        set worst [expr {max($worst, abs($edge - $first - $width * $index) / $width)}]
+        incr index
+    }
+    return $worst
 }
 
 proc sizer::sndr_ok {sndr {minimum 56.0}} {

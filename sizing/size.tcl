@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {kit rules spice steps report} {
+foreach part {kit rules spice steps attempts report} {
     source [file join $here $part.tcl]
 }
 
@@ -50,18 +50,12 @@ proc sizer::main {arguments} {
     prepare_folder $folder $kitinfo $corners
 
     # converter figures
-    set lsb [lsb]
-    set results [dict create lsb $lsb full_scale $full_scale kit [dict get $options -kit]]
-    set largest_step [expr {2 * $full_scale}]
+    set results [dict create kit [dict get $options -kit]]
     set track 125e-9
     set hold 320e-9
     set early 20.8e-9
     set frequency [expr {15.0 / 32 * 2e6}]
-    set amplitude [amplitude -1.0]
     set edge 0.375e-9
-
-    # kT/C
-    dict set results ktc_min [ktc_min_capacitance 125 $lsb]
 
     # unit capacitor
     set scale [dict get $kitinfo dw_scale]
@@ -86,7 +80,7 @@ proc sizer::main {arguments} {
         capm_space [dict get $kitinfo capm_space]]
     dict set results coupling_max [expr {0.05 * [dict get $results cap nom unit]}]
 
-    # loads: array, 5 % wiring, comparator input
+    # loads before the range capacitor: array, 5 % wiring, comparator input
     set wiring 0.05
     set comparator 20e-15
     set loads [dict create]
@@ -94,16 +88,8 @@ proc sizer::main {arguments} {
         set array [dict get $results cap [passive $corners $corner] array]
         dict set loads $corner [expr {$array * (1 + $wiring) + $comparator}]
     }
-    dict set results loads $loads
     dict set results wiring $wiring
     dict set results comparator $comparator
-
-    # rule limits
-    set rc_max [settling_rc_max $largest_step $track $lsb]
-    set tau_max [spread_tau_max $lsb $frequency $amplitude]
-    dict set results rc_max $rc_max
-    dict set results tau_max $tau_max
-    dict set results amplitude $amplitude
     dict set results frequency $frequency
 
     # unit devices
@@ -112,112 +98,36 @@ proc sizer::main {arguments} {
     dict set results leakage $leakage
     dict set results reasons [device_reasons $conductance $leakage]
 
-    # first estimate, then with the device capacitance of that estimate
-    set design [dict create n_dev nfet_01v8_lvt p_dev pfet_01v8_lvt \
-        s1_n_l 0.15 s1_p_l 0.35 s2_n_l 0.15 s2_p_l 0.35 dummy 1 \
-        clamp_dev nfet_01v8 clamp_w 0.42 clamp_l 0.15]
-    set ratio 2.0
-    set target [expr {0.8 * $tau_max}]
-    set droop_target [expr {0.5 * $lsb / 4}]
-    set device_caps [dict create]
-    foreach corner $corner_order {
-        dict set device_caps $corner 0.0
+    # attempts, each sized and measured against every rule
+    set outcomes [dict create]
+    foreach {name design} [attempts] {
+        dict set outcomes $name [measure_attempt $folder $corners $results $conductance $loads $name $design \
+            $early $hold $edge $frequency]
     }
-    set low_array [dict get $results cap low array]
-    for {set pass 0} {$pass < 2} {incr pass} {
-        # shortest S2 NMOS whose own off-leakage keeps the droop under half the limit
-        foreach {length unit_name} {0.15 nlvt15 0.25 nlvt25 0.30 nlvt30} {
-            set units [list nlvt15 plvt35 $unit_name plvt35]
-            set found [search_switch $conductance $loads $device_caps $units $length 0.35 $target $ratio]
-            set leak [at $leakage leak_$unit_name 0.9]
-            if {[droop [expr {$leak * [dict get $found s2_n_w]}] $hold $low_array] <= $droop_target} {
-                break
-            }
-        }
-        dict set design s2_n_l $length
-        set design [dict merge $design [dict filter $found key s1_* s2_*]]
-        dict set design fingers [pick_fingers [list [dict get $design s1_p_w] [dict get $design s1_n_w]] \
-            [expr {[dict get $design s2_n_w] / 2.0}]]
-        set design [snap_design $design]
-        foreach corner $corner_order {
-            set op [run_op $folder $corners $corner $design 0.9 estimate]
-            dict set device_caps $corner [expr {[device_capacitance $op $design]
-                / ([dict get $design s2_n_w] + [dict get $design s2_p_w])}]
-        }
+    dict set results attempts $outcomes
+    write_file [file join $folder attempts.dict] $outcomes
+    set picked [choose_attempt $outcomes]
+    dict set results chosen $picked
+    set outcome [dict get $outcomes $picked]
+    set design [dict get $outcome design]
+    set full_scale [dict get $outcome full_scale]
+    set lsb [lsb]
+    set amplitude [amplitude -1.0]
+    set largest_step [expr {2 * $full_scale}]
+    foreach key {design full_scale range loads ron capacitance tau transient hold tau_max fullscale_sweeps fullscale_drift
+            fullscale_table droop_low droop_high inl inner} {
+        dict set results $key [dict get $outcome $key]
     }
-    dict set results search [dict create ratio $ratio target $target pn [dict get $found ratio] \
-        estimate [dict get $found tau] droop_target $droop_target]
-
-    # clamp: inner node within 0.1 V of vss with the input at 1.8 V
-    set clamp_conductance [at [dict get $conductance ff_hot] g_nstd15 0.0]
-    for {set pass 0} {$pass < 8} {incr pass} {
-        set hold_table [run_hold $folder $corners ff_hot $design]
-        set inner [lindex [dict get $hold_table midhigh] 0]
-        if {$inner <= 0.1} {
-            break
-        }
-        set leak_in [lindex [dict get $hold_table iprobe] 0]
-        set wider [snap_up [expr {$leak_in / ((0.1 - $inner / 10.0) * $clamp_conductance)}] 0.01]
-        dict set design clamp_w [expr {max($wider, [dict get $design clamp_w] * 1.25)}]
-        dict set design clamp_w [snap_up [dict get $design clamp_w] 0.01]
-    }
-
-    # verification, widened while the simulated spread misses the margin
-    for {set pass 0} {$pass < 6} {incr pass} {
-        set ron [run_ron $folder $corners $design final]
-        set checks [dict create]
-        set capacitance [dict create]
-        set final_ops [dict create]
-        foreach corner $corner_order {
-            set op [run_op $folder $corners $corner $design 0.9 final 1]
-            dict set final_ops $corner $op
-            set parts [capacitance_parts $op $design]
-            set total [expr {[dict get $loads $corner] + [device_capacitance $op $design]}]
-            dict set capacitance $corner [dict merge $parts [dict create total $total devices [device_capacitance $op $design]]]
-            lassign [dict get $ron $corner max] where high
-            lassign [dict get $ron $corner min] where_low low
-            dict set checks $corner [expr {$total * ($high - $low)}]
-        }
-        set worst [tcl::mathfunc::max {*}[dict values $checks]]
-        if {$worst <= 0.9 * $tau_max} {
-            break
-        }
-        foreach key {s1_n_w s1_p_w s2_n_w s2_p_w} {
-            dict set design $key [expr {[dict get $design $key] * 1.1}]
-        }
-        set design [snap_design $design]
-    }
-    dict set results design $design
-    dict set results ron $ron
-    dict set results capacitance $capacitance
-    dict set results tau $checks
-
-    # hold at ff_hot with the final sizes
-    set hold_table [run_hold $folder $corners ff_hot $design]
-    dict set results hold $hold_table
+    dict set results lsb $lsb
+    dict set results amplitude $amplitude
+    dict set results ktc_min [ktc_min_capacitance 125 $lsb]
+    dict set results rc_max [settling_rc_max $largest_step $track $lsb]
     dict set results hold_time $hold
     dict set results early_time $early
-
-    # tracking transient
-    set transient [run_track $folder $corners $design $loads final $corner_order $edge $amplitude $frequency $early]
-    dict set results transient $transient
-    dict set results together [run_track $folder $corners $design $loads together $corner_order \
-        $edge $amplitude $frequency $early 0]
     dict set results edge $edge
-
-    # longer S2 PMOS against the early window
-    set study [dict create 0.35 [dict create design $design transient $transient]]
-    foreach {length unit_name} {0.5 plvt50 0.7 plvt70 1.0 plvt100} {
-        set units [list nlvt15 plvt35 nlvt[expr {int(round([dict get $design s2_n_l] * 100))}] $unit_name]
-        set other [search_switch $conductance $loads $device_caps $units [dict get $design s2_n_l] $length $target $ratio]
-        set alternative [dict merge $design [dict filter $other key s1_* s2_*]]
-        dict set alternative s2_p_l $length
-        set alternative [snap_design $alternative]
-        set run [run_track $folder $corners $alternative $loads [string map {. p} L$length] $corner_order \
-            $edge $amplitude $frequency $early]
-        dict set study $length [dict create design $alternative transient $run]
-    }
-    dict set results study $study
+    dict set results together [run_track $folder $corners $design [dict get $outcome loads] together $corner_order \
+        $edge $amplitude $frequency $early 0]
+    set ron [dict get $outcome ron]
 
     # square law at the worst point
     set maxima [dict create]
@@ -254,7 +164,7 @@ proc sizer::main {arguments} {
     dict set results drivers [dict create pre_b inv_2 pre_d inv_1 skews $skews chosen $pair worst $worst]
 
     # charge at mid-scale for the pedestal estimate
-    dict set results pedestal_ops $final_ops
+    dict set results pedestal_ops [dict get $outcome ops]
 
     dict set results options $options
     write_file [file join $folder results.dict] $results

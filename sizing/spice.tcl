@@ -96,6 +96,9 @@ proc sizer::read_table {path} {
     if {[llength $lines] < 2 || [llength $names] < 2} {
         error "simulation output empty: $path"
     }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "simulation output garbled in $path: a column name repeats"
+    }
     set table [dict create]
     foreach name $names {
         dict set table $name {}
@@ -172,12 +175,14 @@ proc sizer::side_subcircuit {design} {
     set n [dict get $design n_dev]
     set p [dict get $design p_dev]
     set lines [list ".subckt side in top s1 s1b s2 s2b clamp vdd vss"]
+    # a deep n-well S2 NMOS has its p-well, which the dummy NMOS shares, on the inner node
+    set body [expr {[dict exists $design s2_n_body] && [dict get $design s2_n_body] eq "inner" ? "mid" : "vss"}]
     lappend lines [device xs1n mid s1 in vss $n [dict get $design s1_n_w] [dict get $design s1_n_l] $fingers]
     lappend lines [device xs1p mid s1b in vdd $p [dict get $design s1_p_w] [dict get $design s1_p_l] $fingers]
-    lappend lines [device xs2n top s2 mid vss $n [dict get $design s2_n_w] [dict get $design s2_n_l] $fingers]
+    lappend lines [device xs2n top s2 mid $body $n [dict get $design s2_n_w] [dict get $design s2_n_l] $fingers]
     lappend lines [device xs2p top s2b mid vdd $p [dict get $design s2_p_w] [dict get $design s2_p_l] $fingers]
     if {[dict get $design dummy]} {
-        lappend lines [device xdn top s2b top vss $n [expr {[dict get $design s2_n_w] / 2.0}] [dict get $design s2_n_l] $fingers]
+        lappend lines [device xdn top s2b top $body $n [expr {[dict get $design s2_n_w] / 2.0}] [dict get $design s2_n_l] $fingers]
         lappend lines [device xdp top s2 top vdd $p [expr {[dict get $design s2_p_w] / 2.0}] [dict get $design s2_p_l] $fingers]
     }
     lappend lines [device xcl mid clamp vss vss [dict get $design clamp_dev] [dict get $design clamp_w] [dict get $design clamp_l] 1]

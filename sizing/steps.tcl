@@ -127,75 +127,6 @@ proc sizer::gate_resistance {table n_unit p_unit n_width p_width} {
     return $result
 }
 
-proc sizer::series_estimate {table design units} {
-    lassign $units s1_n s1_p s2_n s2_p
-    set first [gate_resistance $table $s1_n $s1_p [dict get $design s1_n_w] [dict get $design s1_p_w]]
-    set second [gate_resistance $table $s2_n $s2_p [dict get $design s2_n_w] [dict get $design s2_p_w]]
-    set result {}
-    foreach a $first b $second {
-        lappend result [expr {$a + $b}]
-    }
-    return $result
-}
-
-proc sizer::spread {values} {
-    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
-}
-
-# smallest S2 (gate area) whose estimated time-constant spread meets target at every corner,
-# units are the unit devices of S1 n, S1 p, S2 n, S2 p and lengths those of S2
-proc sizer::search_switch {conductance loads device_caps units n_length p_length target ratio} {
-    variable corner_order
-    set best {}
-    foreach pn {2.0 2.5 3.0 3.5 4.0 5.0 6.0 7.0 8.0} {
-        for {set n_width 0.5} {$n_width <= 200} {set n_width [expr {$n_width + 0.25}]} {
-            set design [dict create s2_n_w $n_width s2_p_w [expr {$pn * $n_width}] \
-                s1_n_w [expr {$ratio * $n_width}] s1_p_w [expr {$ratio * $pn * $n_width}]]
-            set worst 0.0
-            foreach corner $corner_order {
-                set load [expr {[dict get $loads $corner] + [dict get $device_caps $corner] * $n_width * (1 + $pn)}]
-                set tau [expr {$load * [spread [series_estimate [dict get $conductance $corner] $design $units]]}]
-                set worst [expr {max($worst, $tau)}]
-            }
-            if {$worst <= $target} {
-                set area [expr {$n_width * $n_length + $pn * $n_width * $p_length}]
-                if {$best eq {} || $area < [dict get $best area]} {
-                    set best [dict merge $design [dict create area $area tau $worst ratio $pn]]
-                }
-                break
-            }
-        }
-    }
-    if {$best eq {}} {
-        error "no switch size up to 200 um meets the spread target of [format %.3g $target] s"
-    }
-    return $best
-}
-
-# fingers: widest finger under 10 um unless the dummy NMOS finger would drop under 0.5 um
-proc sizer::pick_fingers {widths narrowest {longest 10.0} {shortest 0.5}} {
-    set widest [tcl::mathfunc::max {*}$widths]
-    set fingers 2
-    while {$widest / $fingers > $longest && $narrowest / ($fingers + 2) >= $shortest} {
-        incr fingers 2
-    }
-    if {$narrowest / $fingers < $shortest} {
-        error "a finger of the $narrowest um device would be under $shortest um"
-    }
-    return $fingers
-}
-
-proc sizer::snap_design {design} {
-    set fingers [dict get $design fingers]
-    foreach key {s2_n_w s2_p_w} {
-        dict set design $key [snap_up [dict get $design $key] [expr {2 * $fingers * 0.01}]]
-    }
-    foreach key {s1_n_w s1_p_w} {
-        dict set design $key [snap_up [dict get $design $key] [expr {$fingers * 0.01}]]
-    }
-    return $design
-}
-
 # op point of one tracking side, values by device
 proc sizer::op_prints {design models} {
     set lines {}
@@ -251,6 +182,20 @@ proc sizer::capacitance_parts {op design} {
     return $parts
 }
 
+# junction capacitance of the plate-side diffusions that lie in S2's p-well, zero in the substrate
+proc sizer::well_junction {op design} {
+    if {![dict exists $design s2_n_body] || [dict get $design s2_n_body] ne "inner"} {
+        return 0.0
+    }
+    set values [dict get $op values]
+    set where [dict get $op where]
+    set junction [value $values s2n_capbd $where]
+    if {[dict get $design dummy]} {
+        set junction [expr {$junction + [value $values dn_capbd $where] + [value $values dn_capbs $where]}]
+    }
+    return $junction
+}
+
 proc sizer::device_capacitance {op design} {
     return [tcl::mathop::+ {*}[dict values [capacitance_parts $op $design]]]
 }
@@ -280,19 +225,40 @@ proc sizer::run_ron {folder corners design tag {corner_list {}}} {
     return $result
 }
 
-proc sizer::run_hold {folder corners corner design} {
+# hold at one corner and supply, inputs at low and high for the droop, plate swept from mid-rail up
+proc sizer::run_hold {folder corners corner design tag {supply 1.8} {low 0.0} {high 1.8}} {
     set fingers [dict get $design fingers]
-    set deck hold_$corner.sp
+    set deck hold_${tag}_$corner.sp
     write_file [file join $folder $deck] [template hold.sp [concat \
         [corner_substitutions $folder $corner $corners] \
-        [list @SIDE@ [side_subcircuit $design] @OUT@ hold_$corner.txt \
+        [list @SIDE@ [side_subcircuit $design] @OUT@ hold_${tag}_$corner.txt \
+            @VDD@ $supply @MID@ [expr {$supply / 2.0}] @LOW@ $low @HIGH@ $high \
             @N_DEV@ [dict get $design n_dev] @P_DEV@ [dict get $design p_dev] \
             @S1_N_W@ [dict get $design s1_n_w] @S1_N_L@ [dict get $design s1_n_l] \
             @S1_P_W@ [dict get $design s1_p_w] @S1_P_L@ [dict get $design s1_p_l] \
             @S1_N_GEOMETRY@ [geometry [dict get $design s1_n_w] $fingers] \
             @S1_P_GEOMETRY@ [geometry [dict get $design s1_p_w] $fingers]]]]
     run_decks $folder [list $deck]
-    return [read_table [file join $folder hold_$corner.txt]]
+    return [read_table [file join $folder hold_${tag}_$corner.txt]]
+}
+
+# hold-state capacitance of one side on the top plate, at every corner
+proc sizer::run_plate {folder corners design tag {points 37}} {
+    variable corner_order
+    set decks {}
+    foreach corner $corner_order {
+        set deck plate_${tag}_$corner.sp
+        write_file [file join $folder $deck] [template plate.sp [concat \
+            [corner_substitutions $folder $corner $corners] \
+            [list @SIDE@ [side_subcircuit $design] @POINTS@ $points @OUT@ plate_${tag}_$corner.txt]]]
+        lappend decks $deck
+    }
+    run_decks $folder $decks
+    set result [dict create]
+    foreach corner $corner_order {
+        dict set result $corner [read_table [file join $folder plate_${tag}_$corner.txt]]
+    }
+    return $result
 }
 
 # sample instants of the coherent record
@@ -355,7 +321,7 @@ proc sizer::run_track {folder corners design loads tag corner_list edge amplitud
     return $result
 }
 
-# 10 to 90 percent edges of each inverter size on the line that drives the S2 PMOS and the dummy NMOS of both sides
+# 10 to 90 percent edges of each inverter size on the heaviest line it drives, the S1 PMOS gates of both sides
 proc sizer::run_clock {folder corners corner kitinfo design cells} {
     set fingers [dict get $design fingers]
     set lines {}
@@ -364,9 +330,7 @@ proc sizer::run_clock {folder corners corner kitinfo design cells} {
         lappend lines "x$cell in vss vss vdd vdd out_$cell sky130_fd_sc_hd__$cell"
         foreach side {p n} {
             lappend lines [device xload_${cell}_$side mid_$cell out_$cell mid_$cell vdd \
-                [dict get $design p_dev] [dict get $design s2_p_w] [dict get $design s2_p_l] $fingers]
-            lappend lines [device xdummy_${cell}_$side mid_$cell out_$cell mid_$cell vss \
-                [dict get $design n_dev] [expr {[dict get $design s2_n_w] / 2.0}] [dict get $design s2_n_l] $fingers]
+                [dict get $design p_dev] [dict get $design s1_p_w] [dict get $design s1_p_l] $fingers]
         }
         lappend lines "vmid_$cell mid_$cell 0 0.9"
         lappend measures ".meas tran fall_$cell trig v(out_$cell) val=1.62 fall=1 targ v(out_$cell) val=0.18 fall=1"
@@ -510,11 +474,6 @@ proc sizer::device_reasons {conductance leakage} {
     foreach name {nlvt15 nlvt25 nlvt30} {
         dict set reasons off_$name [at $leakage leak_$name 0.9]
     }
-    foreach name {plvt35 plvt50 plvt70 plvt100} {
-        foreach level {1.6 1.7 1.8} {
-            dict set reasons early_${name}_$level [at $leakage leak_$name $level]
-        }
-    }
     return $reasons
 }
 
@@ -524,7 +483,7 @@ proc sizer::design_from_values {values} {
     set design [dict create dummy 1]
     foreach {key name} {n_dev th_n_dev p_dev th_p_dev fingers th_fingers s1_n_w th_s1_n_w s1_n_l th_s1_n_l
             s1_p_w th_s1_p_w s1_p_l th_s1_p_l s2_n_w th_s2_n_w s2_n_l th_s2_n_l s2_p_w th_s2_p_w s2_p_l th_s2_p_l
-            clamp_dev th_clamp_dev clamp_w th_clamp_w clamp_l th_clamp_l} {
+            clamp_dev th_clamp_dev clamp_w th_clamp_w clamp_l th_clamp_l s2_n_body th_s2_n_body} {
         if {![info exists sizing($name)]} {
             error "sizing($name) is not set"
         }

@@ -85,18 +85,26 @@ proc read_cell {path cell} {
     return $devices
 }
 
-# roles by connection: dummy (drain = source), clamp (one terminal at the NMOS body net), S1 and S2
+# roles by connection: dummy (drain = source), clamp (one terminal at vss), S1 and S2; vss is the NMOS
+# body that no PMOS switches, since S2's NMOS may have its body on the inner node
 proc classify {devices top_nets} {
-    set bodies [dict create]
+    set switched {}
     foreach device $devices {
-        if {[string match *nfet* [dict get $device model]]} {
-            dict incr bodies [dict get $device body]
+        if {[string match *pfet* [dict get $device model]]} {
+            lappend switched [dict get $device drain] [dict get $device source]
         }
     }
-    if {[dict size $bodies] != 1} {
-        error "the NMOS bodies are not on one net: [dict keys $bodies]"
+    set bodies {}
+    foreach device $devices {
+        if {[string match *nfet* [dict get $device model]] && [dict get $device body] ni $switched} {
+            lappend bodies [dict get $device body]
+        }
     }
-    set vss [lindex [dict keys $bodies] 0]
+    set bodies [lsort -unique $bodies]
+    if {[llength $bodies] != 1} {
+        error "the NMOS bodies that no PMOS switches are not on one net: $bodies"
+    }
+    set vss [lindex $bodies 0]
     set inner {}
     set dummy_nets {}
     foreach device $devices {
@@ -171,6 +179,7 @@ proc compare {classified values dummies} {
         dict set expected dummy_n [list $sizing(th_n_dev) [expr {$sizing(th_s2_n_w) / 2.0}] $sizing(th_s2_n_l)]
         dict set expected dummy_p [list $sizing(th_p_dev) [expr {$sizing(th_s2_p_w) / 2.0}] $sizing(th_s2_p_l)]
     }
+    set inner [expr {[info exists sizing(th_s2_n_body)] && $sizing(th_s2_n_body) eq "inner"}]
     dict for {side roles} $sides {
         dict for {role devices} $roles {
             if {![dict exists $expected $role]} {
@@ -191,6 +200,10 @@ proc compare {classified values dummies} {
                 }
                 if {abs([dict get $device l] - $length) > 0.005} {
                     lappend problems "side $side: $role [dict get $device name] has l=[dict get $device l], sizing says $length"
+                }
+                set body [expr {$inner && $role in {s2_n dummy_n} ? $side : [dict get $classified vss]}]
+                if {[string match *nfet* [dict get $device model]] && [dict get $device body] ne $body} {
+                    lappend problems "side $side: $role [dict get $device name] has its body on [dict get $device body], sizing says $body"
                 }
             }
             if {abs($total - $width) > 0.005} {
@@ -254,6 +267,14 @@ test case-model {a device type off is found} -body {
     set sizing(th_clamp_dev) nfet_01v8_lvt
     lindex [check_cell [file join $cases cellsizes_th.spice] th sizing 1] 0 0
 } -result {side xmid: clamp xm8 is sky130_fd_pr__nfet_01v8, sizing says nfet_01v8_lvt}
+
+test case-body {an S2 body on vss where the sizing puts it on the inner node is found} -body {
+    array set sizing [case_values]
+    set sizing(th_s2_n_body) inner
+    lindex [check_cell [file join $cases cellsizes_th.spice] th sizing 1] 0
+} -cleanup {
+    unset sizing(th_s2_n_body)
+} -result {{side xmid: s2_n xm3 has its body on vss, sizing says xmid} {side xmid: dummy_n xm6 has its body on vss, sizing says xmid} {side ymid: s2_n xm13 has its body on vss, sizing says ymid} {side ymid: dummy_n xm16 has its body on vss, sizing says ymid}}
 
 test case-dummy-missing {th_nodummy checked as th misses its dummies} -body {
     array set sizing [case_values]

@@ -31,6 +31,10 @@ if {[catch {
     puts $channel [list source [file normalize build/tests/sizing_small.tcl]]
     puts $channel [list set sizing(th_drive_b) sky130_fd_sc_hd__buf_4]
     close $channel
+    set channel [open build/tests/sizing_body_bulk.tcl w]
+    puts $channel [list source [file normalize build/tests/sizing_small.tcl]]
+    puts $channel [list set sizing(th_s2_n_body) bulk]
+    close $channel
 } problem]} {
     puts "primitives.test cannot start: $problem"
     puts "0 passed, 1 failed"
@@ -221,11 +225,112 @@ test tgate-fingers-grid {fingers off the 0.01 um grid} -body {
 
 test tgate-option-unknown {an unknown option} -body {
     refused {sinter::tgate -dummy none -width 1}
-} -result {sinter::tgate: unknown option '-width'; accepted options: -dummy, -w, -l, -pw, -pl, -dev, -ndev, -pdev, -fingers}
+} -result {sinter::tgate: unknown option '-width'; accepted options: -dummy, -w, -l, -pw, -pl, -dev, -ndev, -pdev, -fingers, -nbody}
 
 test tgate-option-odd {an option without its value} -body {
     refused {sinter::tgate -dummy none -w}
 } -result {sinter::tgate: options come in pairs (option value), got '-dummy none -w'}
+
+# tgate: the NMOS body on a, in a deep n-well
+
+# the rectangles of one layer painted in the cell itself, in um, from a saved copy
+proc painted {cell layer} {
+    set folder [file normalize build/tests/painted]
+    file mkdir $folder
+    set shown [cellname list window]
+    load $cell
+    cellname filepath $cell $folder
+    save
+    load $shown
+    set channel [open [file join $folder $cell.mag]]
+    set text [read $channel]
+    close $channel
+
+    lassign [tech lambda] lambda internal
+    set scale [expr {$internal / double($lambda) * $sinter::step}]
+    set found {}
+    set current ""
+    foreach line [split $text \n] {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set scale [expr {$internal * $numerator / double($lambda * $denominator) * $sinter::step}]
+        } elseif {[regexp {^<< (\S+) >>} $line -> current]} {
+            continue
+        } elseif {$current eq $layer && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend found [lmap value [list $x1 $y1 $x2 $y2] {expr {round($value * $scale * 1000) / 1000.0}}]
+        }
+    }
+    return $found
+}
+
+# How far the n-well reaches past each side of the deep n-well (left, bottom, right, top), and how far
+# inside the deep n-well the nearest spot without n-well lies.
+proc well_margins {cell} {
+    set deep [painted $cell dnwell]
+    if {[llength $deep] != 1} {
+        error "$cell has [llength $deep] deep n-well rectangles"
+    }
+    lassign [lindex $deep 0] dx1 dy1 dx2 dy2
+    set wells [painted $cell nwell]
+    set outside [list [expr {$dx1 - [tcl::mathfunc::min {*}[lmap box $wells {lindex $box 0}]]}] \
+        [expr {$dy1 - [tcl::mathfunc::min {*}[lmap box $wells {lindex $box 1}]]}] \
+        [expr {[tcl::mathfunc::max {*}[lmap box $wells {lindex $box 2}]] - $dx2}] \
+        [expr {[tcl::mathfunc::max {*}[lmap box $wells {lindex $box 3}]] - $dy2}]]
+
+    # every grid piece of the deep n-well and the 0.4 um band around it, without n-well
+    set band 0.4
+    set xs [lmap value [concat [lmap box $wells {lindex $box 0}] [lmap box $wells {lindex $box 2}] \
+        $dx1 $dx2 [expr {$dx1 - $band}] [expr {$dx2 + $band}]] {format %.3f $value}]
+    set ys [lmap value [concat [lmap box $wells {lindex $box 1}] [lmap box $wells {lindex $box 3}] \
+        $dy1 $dy2 [expr {$dy1 - $band}] [expr {$dy2 + $band}]] {format %.3f $value}]
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set inside Inf
+    foreach x1 [lrange $xs 0 end-1] x2 [lrange $xs 1 end] {
+        foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+            set cx [expr {($x1 + $x2) / 2}]
+            set cy [expr {($y1 + $y2) / 2}]
+            if {$cx < $dx1 - $band || $cx > $dx2 + $band || $cy < $dy1 - $band || $cy > $dy2 + $band} {
+                continue
+            }
+            set covered 0
+            foreach box $wells {
+                lassign $box wx1 wy1 wx2 wy2
+                if {$cx > $wx1 && $cx < $wx2 && $cy > $wy1 && $cy < $wy2} {
+                    set covered 1
+                    break
+                }
+            }
+            if {!$covered} {
+                set inside [expr {min($inside, $x1 - $dx1, $dx2 - $x2, $y1 - $dy1, $dy2 - $y2)}]
+            }
+        }
+    }
+    return [list [lmap value $outside {format %.3f $value}] [format %.3f $inside]]
+}
+
+test tgate-nbody-default {the body on vss by default, with no deep n-well} -body {
+    set cell [sinter::tgate -dummy half -w 1 -nbody vss]
+    list $cell [llength [painted $cell dnwell]]
+} -result {tg_n1x0p15_p2x0p15_f1_half 0}
+
+test tgate-nbody-a {the body on a: a cell of its own, in a deep n-well, with no vss} -body {
+    set cell [sinter::tgate -dummy half -w 8.32 -l 0.25 -pw 12.32 -pl 0.35 -dev lvt -fingers 8 -nbody a]
+    list $cell [llength [painted $cell dnwell]] [lsort [dict keys [sinter::pins $cell]]]
+} -result {tg_nlvt8p32x0p25_plvt12p32x0p35_f8_half_dnw 1 {a b clk clkb vdd}}
+
+test tgate-nbody-wells {the n-well covers the deep n-well's edge from 0.4 um outside to 1.03 um inside} -body {
+    lmap cell [list tg_nlvt8p32x0p25_plvt12p32x0p35_f8_half_dnw [sinter::tgate -dummy none -w 0.42 -pw 0.42 -nbody a]] {
+        well_margins $cell
+    }
+} -result {{{0.400 0.400 0.400 0.400} 1.030} {{0.400 0.400 0.400 0.400} 1.030}}
+
+test tgate-nbody-unknown {a body net that the tgate does not offer} -body {
+    refused {sinter::tgate -dummy none -w 1 -nbody b}
+} -result {sinter::tgate: unknown -nbody 'b'; accepted values: vss, a}
+
+test tgate-nbody-empty {an empty body net} -body {
+    refused {sinter::tgate -dummy none -w 1 -nbody {}}
+} -result {sinter::tgate: unknown -nbody ''; accepted values: vss, a}
 
 # ring
 
@@ -351,6 +456,10 @@ test block-dummy-not-half {a dummy that the tgate cannot draw} -body {
     refused {sinter::block th -sizing build/tests/sizing_dummy_not_half.tcl}
 } -result {sinter::block: sizing(th_dummy_n_w) is 1.2, but the dummy is drawn at 1.0}
 
+test block-body-unknown {an S2 body that the block does not offer} -body {
+    refused {sinter::block th -sizing build/tests/sizing_body_bulk.tcl}
+} -result {sinter::block: unknown sizing(th_s2_n_body) 'bulk'; accepted values: vss, inner}
+
 test block-small {another sizing, with a narrow clamp, another inverter and another delay buffer} -body {
     set cell [sinter::block th -sizing build/tests/sizing_small.tcl]
     list $cell [lsort [dict keys [sinter::pins $cell]]]
@@ -368,6 +477,13 @@ test block-same {the same sizes give the same cell} -body {
 test block-nodummy {the block without dummies, from the project's sizing} -body {
     sinter::block th_nodummy
 } -result th_nodummy
+
+test block-body {S2 sits in a deep n-well exactly when the project's sizing puts its body on the inner node} -body {
+    source sizing/values.tcl
+    set inner [expr {[info exists sizing(th_s2_n_body)] && $sizing(th_s2_n_body) eq "inner"}]
+    set deep [lsearch -all -inline [cellname list children th_nodummy] *_dnw]
+    expr {[llength $deep] == $inner}
+} -result 1
 
 # clock rows
 

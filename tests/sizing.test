@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit rules spice steps report} {
+foreach part {kit rules spice steps attempts report} {
     source [file join $root sizing $part.tcl]
 }
 set script [file join $root sizing size.tcl]
@@ -91,16 +91,136 @@ proc doc_table {first} {
 
 # full scale
 test scale-lsb {the LSB and the -1 dBFS amplitude follow the one full-scale value} -body {
+    set sizer::full_scale 1.3
     list [expr {[sizer::lsb] == 2 * $sizer::full_scale / 256}] \
         [expr {[sizer::amplitude -1] == $sizer::full_scale / 2.0 * pow(10, -1 / 20.0)}] \
-        [near [sizer::lsb] 14.0625e-3 1e-9]
+        [near [sizer::lsb] 10.15625e-3 1e-9]
 } -result {1 1 1}
 
-test scale-values {sizing/values.tcl holds vfs and lsb_mv, with lsb_mv = 2 vfs / 256 in mV} -body {
+test scale-values {sizing/values.tcl holds vfs, lsb_mv = 2 vfs / 256 in mV and the range capacitor} -body {
     array set sizing [values_array]
     list [info exists sizing(vfs)] [info exists sizing(lsb_mv)] \
-        [near $sizing(lsb_mv) [expr {2 * $sizing(vfs) / 256 * 1e3}] 1e-4] [expr {$sizing(vfs) == $sizer::full_scale}]
+        [near $sizing(lsb_mv) [expr {2 * $sizing(vfs) / 256 * 1e3}] 1e-4] [expr {$sizing(c_range_pf) > 0}]
 } -result {1 1 1 1}
+
+test scale-doc {the full scale of doc/sizing.rst is that of sizing/values.tcl} -body {
+    array set sizing [values_array]
+    expr {[string first [format "V_FS = %g V with a range capacitor of %.4f pF" $sizing(vfs) $sizing(c_range_pf)] [doc_text]] >= 0}
+} -result 1
+
+test range-hand {256 units of 1 pF with 0.2 pF of others at 1.2 V of 1.8 V need 0.3 pF} -body {
+    near [sizer::range_capacitance 1.2 1.8 1e-12 0.2e-12] 0.3e-12 1e-9
+} -result 1
+
+test range-negative {a full scale that needs a negative range capacitor fails} -body {
+    sizer::range_capacitance 1.6 1.8 1e-12 0.2e-12
+} -returnCodes error -match glob -result {a full scale of 1.6 V needs a negative range capacitor*}
+
+# full-scale rule: a plate of 1 pF over 20 ns, currents in nA by level
+proc plate_of {capacitance} {
+    return [list apply [list {capacitance scale} {return $capacitance}] $capacitance]
+}
+
+proc sweeps {high low} {
+    return [dict create 1.8 [list {0.9 1.8} [list 0.0 $high]] 1.62 [list {0.81 1.62} [list 0.0 $low]]]
+}
+
+test fullscale-limit {a move just past LSB/4 at the top of the range fails the grid point, just under passes} -body {
+    # at V_FS 1.2 the top is 1.5 V, 2/3 of the way up, and LSB/4 is 2.34375 mV on 1 pF over 20 ns
+    set limit [expr {2.34375e-3 * 1e-12 / 20e-9 * 1.5}]
+    set over [sizer::full_scale_drift [sweeps [expr {$limit * 1.002}] 0.0] 1.2 1.8 [plate_of 1e-12] 20e-9]
+    set under [sizer::full_scale_drift [sweeps [expr {$limit * 0.998}] 0.0] 1.2 1.8 [plate_of 1e-12] 20e-9]
+    list [lindex $over 0] [expr {[lindex $over 2] > 1}] [expr {[lindex $under 2] < 1}] [near [lindex $over 3] 1.5 1e-9]
+} -result {1.8 1 1 1}
+
+test fullscale-supplies {the worse supply is picked whichever order the sweeps come in} -body {
+    set first [sizer::full_scale_drift [sweeps 100e-9 300e-9] 1.2 1.8 [plate_of 1e-12] 20e-9]
+    set reversed [dict create 1.62 [list {0.81 1.62} {0.0 100e-9}] 1.8 [list {0.9 1.8} {0.0 300e-9}]]
+    set second [sizer::full_scale_drift $reversed 1.2 1.8 [plate_of 1e-12] 20e-9]
+    list [lindex $first 0] [lindex $second 0]
+} -result {1.62 1.8}
+
+test fullscale-pick {the largest full scale on the grid within LSB/4 at both supplies is picked} -body {
+    # the current rises steeply towards the rail, so a larger full scale moves the plate further
+    set sweep [dict create 1.8 [list {0.9 1.4 1.5 1.6 1.8} {0 1e-9 5e-9 500e-9 5e-6}] \
+        1.62 [list {0.81 1.26 1.35 1.44 1.62} {0 1e-9 5e-9 500e-9 5e-6}]]
+    list [sizer::pick_full_scale $sweep {1.0 1.2 1.4} 1.8 [plate_of 1e-12] 20e-9] \
+        [sizer::pick_full_scale $sweep {1.4 1.2 1.0} 1.8 [plate_of 1e-12] 20e-9]
+} -result {1.2 1.2}
+
+test fullscale-none {no grid point within LSB/4 is an error} -body {
+    sizer::pick_full_scale [sweeps 1e-6 1e-6] {1.0 1.2} 1.8 [plate_of 1e-12] 20e-9
+} -returnCodes error -match glob -result {no full scale on the grid 1.0, 1.2 V*}
+
+test fullscale-outside {a range top outside the sweep is an error} -body {
+    sizer::full_scale_drift [dict create 1.8 [list {0.9 1.2} {0 1e-9}]] 1.2 1.8 [plate_of 1e-12] 20e-9
+} -returnCodes error -match glob -result {full_scale_drift: top of range 1.500 V lies outside the sweep*}
+
+test fullscale-garbled {a sweep whose currents do not match its levels is an error} -body {
+    sizer::full_scale_drift [dict create 1.8 [list {0.9 1.8} {0}]] 1.2 1.8 [plate_of 1e-12] 20e-9
+} -returnCodes error -match glob -result {interpolate: 2 positions for 1 values}
+
+# plate linearity
+proc levels {} {
+    set result {}
+    for {set index 0} {$index <= 36} {incr index} {
+        lappend result [expr {$index * 0.05}]
+    }
+    return $result
+}
+
+test plate-constant {a constant capacitance gives no INL} -body {
+    set caps [lmap level [levels] {expr {1e-12}}]
+    expr {[sizer::plate_inl [levels] $caps 0.9 1.2] < 1e-3}
+} -result 1
+
+test plate-step {a 6 % capacitance step at 0.45 V over a rail-to-rail range gives about 0.9 LSB} -body {
+    # the issue's estimate of 1.05 LSB is for a step edge; the AC points here ramp it over 50 mV
+    set caps [lmap level [levels] {expr {$level < 0.45 ? 1.06e-12 : 1e-12}}]
+    set inl [sizer::plate_inl [levels] $caps 0.9 1.8]
+    list [expr {$inl > 0.8}] [expr {$inl < 1.1}]
+} -result {1 1}
+
+test plate-garbled {a capacitance that is no number fails} -body {
+    sizer::plate_inl {0 0.9 1.8} {1e-12 x 1e-12} 0.9 1.2
+} -returnCodes error -match glob -result {plate_inl: capacitance 'x' is not positive}
+
+test plate-missing {a sweep with a point missing fails} -body {
+    sizer::plate_inl {0 0.9 1.8} {1e-12 1e-12} 0.9 1.2
+} -returnCodes error -result {plate_inl: 3 levels for 2 capacitances}
+
+test plate-outside {a range outside the sweep fails} -body {
+    sizer::plate_inl {0.5 0.9 1.3} {1e-12 1e-12 1e-12} 0.9 1.2
+} -returnCodes error -result {plate_inl: the range lies outside the sweep}
+
+test range-extremes {the greatest and least within the range, in either order of the sweep} -body {
+    list [sizer::range_extremes {0.1 0.3 0.9 1.5 1.7} {900 300 500 200 5} 0.3 1.5] \
+        [sizer::range_extremes {1.7 1.5 0.9 0.3 0.1} {5 200 500 300 900} 0.3 1.5]
+} -result {{{0.9 500} {1.5 200}} {{0.9 500} {1.5 200}}}
+
+test range-extremes-few {fewer than two points within the range is an error} -body {
+    sizer::range_extremes {0.1 0.9 1.7} {1 2 3} 0.3 0.5
+} -returnCodes error -match glob -result {range_extremes: fewer than two points*}
+
+# choice of attempt
+proc outcome {met worst} {
+    dict create met $met inl [dict create tt 0.01 ff_cold $worst] \
+        checks [list [list "plate INL tt" 1] [list "plate INL ff_cold" $met]]
+}
+
+test attempt-least {the met attempt with the least worst plate INL is chosen, in either order} -body {
+    list [sizer::choose_attempt [dict create one [outcome 1 0.2] two [outcome 1 0.1] three [outcome 0 0.05]]] \
+        [sizer::choose_attempt [dict create two [outcome 1 0.1] one [outcome 1 0.2] three [outcome 0 0.05]]]
+} -result {two two}
+
+test attempt-none {no attempt that meets every rule is an error} -body {
+    sizer::choose_attempt [dict create one [outcome 0 0.1] two [outcome 0 0.2]]
+} -returnCodes error -result {no attempt meets every sizing rule: one (plate INL ff_cold); two (plate INL ff_cold)}
+
+test attempt-doc {doc/sizing.rst records every attempt with its verdict} -body {
+    set rows [doc_table "Attempt   S1 W"]
+    lmap row $rows {lindex $row 0}
+} -result {attempt1 attempt2 attempt3 attempt4 attempt5 attempt6 attempt7 attempt8}
 
 test scale-loads {sizing/values.tcl holds the wiring share and the comparator allowance} -body {
     array set sizing [values_array]
@@ -110,7 +230,7 @@ test scale-loads {sizing/values.tcl holds the wiring share and the comparator al
 
 # generated document
 test doc-early {doc/sizing.rst names the first DAC move at 20.8 ns and never 62.5 ns} -body {
-    set text [doc_text]
+    set text [regsub -all {\s+} [doc_text] " "]
     list [expr {[string first "20.8 ns after the hold edge" $text] >= 0}] [expr {[string first "held 20.8 ns" $text] >= 0}] \
         [expr {[string first 62.5 $text] >= 0}]
 } -result {1 1 0}
@@ -129,13 +249,23 @@ test pedestal-corners {the pedestal table of doc/sizing.rst has the five corners
     lmap row [doc_table "Corner   Q_p (fC)"] {lindex $row 0}
 } -result {tt ss_cold ss_hot ff_cold ff_hot}
 
-test pedestal-values {sizing(pedestal_hand_mv) is the tt step of the table, with its sign} -body {
+test pedestal-values {sizing(pedestal_hand_mv) and the slope are the tt figures of the table, with their signs; the LSB column within its rounding} -body {
     array set sizing [values_array]
     set tt [lsearch -index 0 -inline [doc_table "Corner   Q_p (fC)"] tt]
     set step [lindex $tt 6]
     list [info exists sizing(pedestal_hand_mv)] [expr {$sizing(pedestal_hand_mv) * $step > 0}] \
-        [near $sizing(pedestal_hand_mv) $step 0.001] [near [lindex $tt 7] [expr {$step / $sizing(lsb_mv)}] 0.01]
-} -result {1 1 1 1}
+        [near $sizing(pedestal_hand_mv) $step 0.001] [expr {abs([lindex $tt 7] - $step / $sizing(lsb_mv)) <= 0.0005}] \
+        [near $sizing(pedestal_hand_slope_mv_v) [lindex $tt 8] 0.001]
+} -result {1 1 1 1 1}
+
+test pedestal-ends {the ends column is the larger of step +- slope V_FS/2, in LSB, within its rounding} -body {
+    array set sizing [values_array]
+    lmap row [doc_table "Corner   Q_p (fC)"] {
+        lassign [lrange $row 6 9] step - slope ends
+        set half [expr {$slope * $sizing(vfs) / 2.0}]
+        expr {abs($ends - max(abs($step + $half), abs($step - $half)) / $sizing(lsb_mv)) <= 0.006}
+    }
+} -result {1 1 1 1 1}
 
 test pedestal-dummy {doc/sizing.rst works out the deleted dummy against the 0.5 LSB row} -body {
     set text [doc_text]
@@ -143,12 +273,13 @@ test pedestal-dummy {doc/sizing.rst works out the deleted dummy against the 0.5 
 } -result {1 1}
 
 # kT/C
-test ktc-hand {kT/C bound against the hand figure of doc/sizing.rst (0.67 fF)} -body {
-    near [sizer::ktc_min_capacitance 125 [sizer::lsb]] 0.67e-15 0.02
+test ktc-hand {kT/C bound at V_FS 1.3 V against the hand figure of doc/sizing.rst (1.28 fF)} -body {
+    set sizer::full_scale 1.3
+    near [sizer::ktc_min_capacitance 125 [sizer::lsb]] 1.28e-15 0.02
 } -result 1
 
 test ktc-doc {doc/sizing.rst states the hand figure} -body {
-    expr {[string first "0.67 fF" [doc_text]] >= 0}
+    expr {[string first "1.28 fF" [doc_text]] >= 0}
 } -result 1
 
 test ktc-limit {a capacitance just under the bound fails, just over passes} -body {
@@ -185,7 +316,7 @@ test unit-minimum {the unit never goes under capm.1} -body {
 
 # settling
 test settling-hand {settling bound against the hand figure of doc/sizing.rst (20.0 ns)} -body {
-    near [sizer::settling_rc_max 3.6 125e-9 [sizer::lsb]] 20.0e-9 0.005
+    near [sizer::settling_rc_max [expr {2 * $sizer::full_scale}] 125e-9 [sizer::lsb]] 20.0e-9 0.005
 } -result 1
 
 test settling-doc {doc/sizing.rst states the hand figure} -body {
@@ -193,14 +324,23 @@ test settling-doc {doc/sizing.rst states the hand figure} -body {
 } -result 1
 
 test settling-limit {an RC just over 20 ns fails, just under passes} -body {
-    set bound [sizer::settling_rc_max 3.6 125e-9 [sizer::lsb]]
+    set bound [sizer::settling_rc_max [expr {2 * $sizer::full_scale}] 125e-9 [sizer::lsb]]
     list [sizer::settling_ok 1000 [expr {$bound / 1000 * 1.002}] $bound] \
         [sizer::settling_ok 1000 [expr {$bound / 1000 * 0.998}] $bound]
 } -result {0 1}
 
 # tracking distortion
-test spread-hand {the time-constant spread bound is about 0.744 ns} -body {
-    near [sizer::spread_tau_max [sizer::lsb] 937.5e3 [sizer::amplitude -1]] 0.744e-9 0.005
+test spread-hand {the time-constant spread bound is about 0.372 ns at any full scale} -body {
+    set bounds {}
+    foreach scale {1.2 1.8} {
+        set sizer::full_scale $scale
+        lappend bounds [near [sizer::spread_tau_max [sizer::lsb] 937.5e3 [sizer::amplitude -1]] 0.372e-9 0.005]
+    }
+    set bounds
+} -result {1 1}
+
+test spread-doc {doc/sizing.rst states the hand figure} -body {
+    expr {[string first "0.372 ns by hand" [doc_text]] >= 0}
 } -result 1
 
 test spread-limit {a spread just over the bound fails, just under passes} -body {
@@ -244,6 +384,26 @@ test droop-limit {a droop just over LSB/4 fails, just under passes} -body {
         [sizer::droop_ok [sizer::droop [expr {-$current * 1.001}] 320e-9 $capacitance] $lsb] \
         [sizer::droop_ok [sizer::droop [expr {$current * 0.999}] 320e-9 $capacitance] $lsb]
 } -result {0 0 1}
+
+# well step
+test well-hand {5.37 fF of junction, a range top of 1.5 V and a 1.6 pF plate step 5.03 mV} -body {
+    near [sizer::well_step 5.37e-15 1.5 1.6e-12] 5.034e-3 0.001
+} -result 1
+
+test well-limit {a well step just over LSB/4 fails, just under passes} -body {
+    set lsb [sizer::lsb]
+    list [sizer::well_ok [expr {$lsb / 4 * 1.001}] $lsb] [sizer::well_ok [expr {$lsb / 4 * 0.999}] $lsb]
+} -result {0 1}
+
+test well-junction {the plate-side junctions count only with the p-well on the inner node} -body {
+    set op [dict create values [dict create s2n_capbd 2.5e-15 dn_capbd 1.25e-15 dn_capbs 1.5e-15] where op.log]
+    list [sizer::well_junction $op {s2_n_body inner dummy 1}] [sizer::well_junction $op {s2_n_body inner dummy 0}] \
+        [sizer::well_junction $op {s2_n_body vss dummy 1}]
+} -result {5.25e-15 2.5e-15 0.0}
+
+test well-missing {a missing junction value fails with the deck} -body {
+    sizer::well_junction [dict create values [dict create s2n_capbd 2.5e-15] where op.log] {s2_n_body inner dummy 1}
+} -returnCodes error -result {no value dn_capbd in op.log}
 
 # worst points and corners
 test greatest-first {peak first in the sweep} -body {

@@ -57,8 +57,8 @@ def test_case_agrees(case, capsys):
 
 @pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False), (-1.0, False)])
 def test_pedestal_bounds(case, capsys, factor, good):
-    # the case's step at mid-scale is 8.1882 mV
-    edit_column(case / PEDESTAL, "bare_x", lambda word: repr(float(word) * 15.76 / 8.1882 * factor))
+    # the case's bare_x rises 46.2315 mV from 0 V to 1.8 V, 25.684 mV/V against 40 by hand
+    edit_column(case / PEDESTAL, "bare_x", lambda word: repr(float(word) * 40.0 / (46.2315 / 1.8) * factor))
     status, output = run(case, capsys)
     assert (status == 0) == good
     assert output.out.splitlines()[-1] == ("7 passed, 0 failed" if good else "6 passed, 1 failed")
@@ -97,11 +97,11 @@ def test_missing_table_fails(case, capsys):
 
 
 def test_missing_sizing_value_fails(case, capsys):
-    text = (case / "values.tcl").read_text().replace("pedestal_hand_mv", "pedestal_mv")
+    text = (case / "values.tcl").read_text().replace("pedestal_hand_slope_mv_v", "pedestal_slope")
     (case / "values.tcl").write_text(text)
     status, output = run(case, capsys)
     assert status == 1
-    assert "pedestal_hand_mv" in output.err
+    assert "pedestal_hand_slope_mv_v" in output.err
 
 
 # plate

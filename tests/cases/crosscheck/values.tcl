@@ -3,8 +3,10 @@ set sizing(lsb_mv) 14.0625
 set sizing(c_side_low_pf) 0.8366
 set sizing(c_par_pf) 0.1816
 set sizing(pedestal_hand_mv) 15.76
+set sizing(pedestal_hand_slope_mv_v) 40.0
 set sizing(c_side_nom_pf) 1.0765
 set sizing(c_wiring_share) 0.05
 set sizing(c_comparator_ff) 20
 set sizing(th_dummy_p_w) 20.64
 set sizing(th_dummy_p_l) 0.35
+set sizing(c_range_pf) 0

@@ -16,7 +16,7 @@ return its name. `source sinter.tcl` inside Magic, started with the sky130A magi
 |---|---|---|
 | `sinter::tgate -dummy half -w 1` | a transmission gate with its half-size dummy, or none (`-dummy none`) | built; clean at its parameter corners, misses the tgate_dummy row (see the Layout library reference) |
 | `sinter::ring -type p -around $cell` | a closed tap ring around a cell | built |
-| `sinter::block th`, `sinter::block th_nodummy` | the track-and-hold, with and without dummies | built |
+| `sinter::block th`, `sinter::block th_nodummy` | the track-and-hold, with and without dummies | built; th meets its pedestal, tracking, droop, held and plate rows after extraction at every corner |
 | `sinter::pair`, `sinter::mirror`, `sinter::caparray`, `sinter::block sar8` | | not built yet |
 
 Device sizes come from the sizing scripts in sizing/, which write sizing/values.tcl and
