@@ -323,8 +323,8 @@ Found in the redesign
      - The sizing's well step and its tests (tests/sizing.test), and the pedestal bench on the
        extracted th, 0.17 LSB to 0.35 LSB (Track-and-hold, redesign).
    * - R2
-     - 3.7 fF of wiring between the inner node and the top plate in the extracted th carries the
-       same clamp swing, about 2.3 mV per volt at tt, and it is now the largest part of the
+     - 4.17 fF of wiring between the inner node and the top plate in the extracted th carries the
+       same clamp swing, about 2.5 mV per volt at tt, and it is now the largest part of the
        pedestal (3.3 mV of difference at ff_cold, the row's worst figure).
      - minor
      - None yet: the row is met with 0.15 LSB to spare. A layout that routes the inner node away

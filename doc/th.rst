@@ -174,10 +174,11 @@ ff_hot   +1.8 / +1.5 / +0.8 / -0.0 / -0.9         -9.4 / -4.7 / +1.2 / +6.9 / +1
 Without dummies the step follows the level, about 12 mV to 18 mV per volt, because the PMOS
 channel grows and the NMOS channel shrinks as the input rises. The dummy takes most of that back.
 What is left falls by about 2 mV per volt on every corner, and the difference of the plates keeps
-it: 3.3 mV (0.35 LSB) at ff_cold is the largest, at the ends of the range. The extracted cell holds
-3.7 fF of wiring between midx and topx, and the clamp takes the inner node from the input to vss
-after the hold edge. 3.7 fF on the 1.6 pF plate of tt moves the plate by 2.3 mV per volt of that
-swing, which accounts for the residue. Deleting the dummy (tests/faults/dummy_deleted.patch)
+it: 3.3 mV (0.35 LSB) at ff_cold is the largest, at the ends of the range. The extracted netlist
+of the run above holds 4.17 fF of wiring between midx and topx (its capacitors between the two
+nets, summed), and the clamp takes the inner node from the input to vss after the hold edge.
+4.17 fF on the 1.64 pF plate of tt moves the plate by 2.5 mV per volt of that swing, close to the
+residue. Deleting the dummy (tests/faults/dummy_deleted.patch)
 raises the figure to the th_nodummy column, 1.05 LSB to 2.25 LSB, and signoff counts the fault as
 caught at every corner. The hand estimate of the sizing notes (dummy deleted) gives 1.06 LSB to
 1.72 LSB for it.
@@ -241,8 +242,8 @@ ff_cold  69.56                        -0.01 (0.001)   -0.01 (0.001)
 ff_hot   72.80                        -0.15 (0.016)   -0.48 (0.051)
 =======  ===========================  ==============  ===============
 
-Drift in mV, in LSB in parentheses, from the run above. Before the redesign, on the rail-to-rail
-range, the plate sampled highest lost 39 mV at ff_hot by the first DAC move (-1 dBFS) and the row
+Drift in mV, in LSB in parentheses, from the run above. Before the redesign (``signoff run
+signoff/sar8.toml`` on the change that added the matched chains), on the rail-to-rail range, the plate sampled highest lost 39 mV at ff_hot by the first DAC move (-1 dBFS) and the row
 was missed there at 40.7 dB. The range now stops 0.3 V below VDD, and the drift at ff_hot is
 0.48 mV at 0 dBFS. The held SNDR is at most 0.5 dB under the tracking figure, except at ff_hot,
 where it lies 0.7 dB above it.
@@ -304,8 +305,8 @@ ff_cold  0.202                       1.23       1.398        67.2
 ff_hot   0.101                       0.88       1.399        68.7
 =======  ==========================  =========  ===========  ==============
 
-From the run above; the capacitances are read at VDD/2. Before the redesign th alone held 131 fF
-at VDD/2 and the swing reached 8.3 %; the smaller S2 PMOS and dummy and the range capacitor,
+From the run above; the capacitances are read at VDD/2. Before the redesign (the same run on the
+change that added the matched chains) th alone held 131 fF at VDD/2 and the swing reached 8.3 %; the smaller S2 PMOS and dummy and the range capacitor,
 which grows the plate, bring the swing under 1.3 % and the INL under the row at every corner.
 
 Redesign
@@ -376,8 +377,9 @@ met. The step of the X plate fell by about 6.5 mV per volt of input at ff_hot. W
 the inner node from the input to vss after the hold edge, the p-well goes with it, and the junctions
 of the plate-side diffusions in that well (the S2 NMOS drain and both terminals of the dummy NMOS)
 carry the swing onto the plate. The schematic has no drain or source area and so no such junction,
-which is why it gave 0.20 LSB. A run of the extracted netlist with only the dummy NMOS body moved to
-vss gave about 0.50 LSB at ff_hot. The sizing now holds this as the well step: the zero-bias
+which is why it gave 0.20 LSB. The pedestal deck of that sign-off run, rerun at ff_hot on attempt3's
+extracted netlist with only the dummy NMOS body terminals changed to vss, gave about 0.50 LSB; that
+run is not kept. The sizing now holds this as the well step: the zero-bias
 junction capacitance of those diffusions at mid-rail times the top of the range, over the plate,
 against LSB/4 (sizing notes, attempts). For attempts 1 to 4 it is 0.63 LSB, against the 0.57 LSB
 by which the pedestal at ff_hot fell from attempt3 to attempt5 on the extracted cells.
