@@ -60,7 +60,9 @@ Findings of the first review
      - Halving the comparator tail cannot fail the conversion slack.
      - major
      - A decision-time goal on the comparator cell, and a listed miss if the fault survives.
-     - not built yet (decision bench, tail_halved fault)
+     - The decision bench on the extracted comparator, its decision_budget row and goal at ss_hot
+       (15.4 ns, Sampling network sizing, Comparator), and the tail_halved fault, which the honest
+       design hides and which stands as sar8:faults:tail_halved in signoff/pending (finding C1)
    * - 6
      - The timing slack measured only the comparator, so a slow stage-7 driver passed.
      - major
@@ -297,7 +299,10 @@ for them, and each stands in signoff/pending with the rule it needs.
      - Decision time measured at the regenerative latch outputs, which reset every cycle, plus the
        SR delay, and each timing input chosen so that its critical decision differs from the
        previous one.
-     - not built yet (brief:case:sr_timing)
+     - The decision bench measures each decision from the strobe to the regenerative latch output
+       and adds the SR delay, with 0.5 LSB of the opposite sign to the previous decision, in both
+       directions. The timing bench that must do the same inside sar8 is not built yet
+       (brief:case:sr_timing).
 
 Found in the redesign
 ---------------------
@@ -330,3 +335,38 @@ Found in the redesign
      - None yet: the row is met with 0.15 LSB to spare. A layout that routes the inner node away
        from the plate would take most of it.
      - The pedestal bench (Track-and-hold, measured on the extracted cell).
+
+Found in the comparator sizing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The plan expects a halved tail to double the preamplifier integration time. The clocked tail
+       is a switch in its linear region, so the input pair at the common mode sets most of the
+       current. At ss_hot, halving the tail to 2 x 0.5 um cuts the current from 90.2 uA to 62.2 uA
+       and the decision at 0.5 LSB grows from 0.496 ns to 0.568 ns on the sizing's netlist, against
+       a budget of 15.49 ns. No honest bound on the decision time catches the fault.
+     - minor
+     - The goal is the comparator's own budget (the window less the register's setup and a
+       metastability reserve), and the fault stands as a listed miss with the hand figures.
+     - The sizing's tail halved working (Sampling network sizing, Comparator), the decision_budget
+       row and goal, sar8:faults:tail_halved in signoff/pending
+   * - C2
+     - The example pair of the library (four fingers of 2 x 0.5 um a half) gives the comparator an
+       input capacitance of 21.9 fF at the start of integration, over the 20 fF that the array
+       sizing allows for it, so the full scale and the settling bound would rest on too small a
+       load.
+     - minor
+     - The sizing holds each candidate's input capacitance (cgg of the input device at tt) to the
+       allowance. The comparator's input pair has two fingers a half, 11.1 fF, with 2 um latch
+       devices for the offset (3 sigma of 16.2 mV against 2 LSB).
+     - The comparator input rule of the sizing and tests/sizing.test
+

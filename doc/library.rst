@@ -102,6 +102,196 @@ kept the n-well spacing away from every well inside, so it is a separate piece o
 above must tie to vdd. Any cell may be enclosed, NMOS in the substrate included. The ring cell is
 named ``ring_p_`` or ``ring_n_`` followed by the name of the enclosed cell.
 
+Matched pair
+------------
+
+``sinter::pair -dev nfet_01v8 -w 2 -l 0.5 -fingers 4 -pattern ABBA -dummies 1 -ring p`` draws two
+matched devices, the halves A and B, as one row of single-finger devices of the kit with dummy
+fingers at both ends and a closed tap ring around the row. The pattern is repeated along the row, so
+ABBA with four fingers a half gives ABBAABBA, and the two halves share a centroid. ABAB alternates
+the halves. Each finger has a diffusion of its own, 0.3 um from the next, with the source on the left
+and the drain on the right, so that both halves see the same orientation.
+
+Half A connects above the row and half B below it, and each side is the mirror image of the other.
+On each side a metal1 gate bar runs along the row just beyond the gate contacts and is tied to the
+gate contacts of its own half only. The gate's metal3 track lies over the bar, and the drain and
+source tracks follow outward at a pitch of 0.7 um. Each strip takes a via at its own end and a metal2
+stub straight out to its track, so every finger of a half has the same wiring. The inner strip of
+each end dummy carries a bare stub to the drain track, which gives the end fingers the same
+neighbours as the inner ones. The dummies' gates, sources and drains are joined in metal1 and tied to
+the ring at the ends of the row. Every track crosses the ring and ends 0.15 um inside the cell's edge
+on both sides, so the pins can be reached from outside the ring and two cells can abut.
+
+With ``-ring p`` the ring is a substrate tap. With ``-ring n`` it is an n-well tap in the one n-well
+that covers the whole cell. The ring is the body net in both cases. The instances are named a1, a2,
+b1 and so on from left to right, and the dummies dummy_left_1 and dummy_right_1 next to the active
+fingers, counting outward, so that a query on the finished layout can find them.
+
+=====  ==================================================================
+Port   Function
+=====  ==================================================================
+da     drain of A, metal3 track above the row
+db     drain of B, metal3 track below the row
+ga     gate of A, metal3 track over the upper gate bar
+gb     gate of B, metal3 track over the lower gate bar
+sa     source of A, outermost track above the row
+sb     source of B, outermost track below the row
+vss    body of an NMOS pair: the p ring, and every terminal of the dummies
+vdd    body of a PMOS pair: the n ring and the n-well, and the dummies
+=====  ==================================================================
+
+=========  ===================================  =============  ====================================
+Argument   Meaning                              Default        Accepted
+=========  ===================================  =============  ====================================
+-dev       device of both halves                (required)     nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+                                                               pfet_01v8_lvt
+-w         width of each finger                 (required)     0.42 um to 24 um
+-l         gate length                          kit minimum    0.15 um to 29 um (pfet_01v8_lvt
+                                                               from 0.35 um)
+-fingers   fingers of each half                 (required)     1 to 32, an even count for ABBA
+-pattern   order of the fingers                 ABBA           ABBA, ABAB
+-dummies   dummy fingers at each end            1              1 to 4
+-ring      tap ring                             the one that   p for NMOS, n for PMOS
+                                                suits -dev
+=========  ===================================  =============  ====================================
+
+Note that -w is the width of one finger, not the total as in the transmission gate. The device names
+may carry the kit's prefix. The bounds have these reasons:
+
+* The widest finger is set by the latch-up rules LU.2 and LU.3, which need every diffusion within
+  15 um of a tap contact. Magic grows each contact by 14.915 um. On a side with three tracks the
+  ring's contacts lie 2.815 um beyond the end of a PMOS finger (2.77 um for NMOS). The left and right
+  sides of the ring reach only the first 15 um of a row, so in a longer row the middle of a finger
+  must be reached from above or below. A PMOS finger then fails the rule above 24.2 um and an NMOS
+  finger above 24.29 um, as Magic's DRC of rows of 32 fingers showed, and 24 um is the bound for
+  both.
+* The longest gate, 29 um, is the limit that the kit's own device check puts on one gate.
+* A row of 64 active fingers, 32 a half, is 70.7 um long at the shortest gate, about a third of
+  the side of the ADC's area target of 0.05 mm2. A larger pair is better drawn as more than one call.
+* One dummy gives the end fingers the same neighbours as the inner ones. More dummies only move the
+  end of the row further away, and four is taken as the most that is useful.
+
+For example, ``sinter::pair -dev nfet_01v8 -w 2 -fingers 3`` stops with ``sinter::pair: -fingers 3
+is odd, but -pattern ABBA needs an even count; use an even -fingers or -pattern ABAB``, and
+``sinter::pair -dev nfet_01v8 -w 2 -fingers 4 -ring n`` with ``sinter::pair: -ring n does not suit
+-dev nfet_01v8, an NMOS in the substrate; accepted values: p``.
+
+The pair_balance row rests on this symmetry. In Magic's extraction of ex_pair (``signoff run
+signoff/sinter.toml --only drc,lvs,pex``) the wiring capacitance of each net, summed over its coupling
+to every other net, is:
+
+=========  ==========  ==========  ==========
+Nets       A (fF)      B (fF)      difference
+=========  ==========  ==========  ==========
+da, db     7.936       7.949       0.17 %
+ga, gb     7.787       7.701       1.10 %
+sa, sb     7.097       7.075       0.32 %
+=========  ==========  ==========  ==========
+
+The extracted devices of both halves are alike finger by finger, so the whole capacitance of a node
+differs by less than its wiring does.
+
+The cell is named from the device, the finger, the count, the pattern and the dummies, for example
+pair_n2x0p5_f4_abba_d1 for the example call.
+
+Pair bench
+~~~~~~~~~~
+
+The pair bench (benches/pair.sp) measures the small-signal capacitance at the drain, gate and source
+of each half of ex_pair. Both halves are biased alike: both gates at vdd/2, both sources at 0.3 V,
+both drains at vdd - 0.4 V and vss at 0 V, each node held by an ideal source. One source at a time carries the AC signal, so every other node is at AC ground,
+and the node's capacitance is the imaginary part of the current into the cell divided by 2 pi f.
+Note that ngspice counts a source's current into its positive node, so the current into the cell is
+the negative of the source's current.
+
+The bench runs at 10 GHz. The kit's models are quasi-static, and on the extracted cell at tt every
+figure at 100 MHz is within 6e-5 of its value at 10 GHz. At 10 GHz the real part, mostly the gm of
+the source node, is at most 3.6 % of the imaginary part (sa and sb at ss_hot). The bench stops with
+an error when a node has no positive capacitance or when the real part exceeds a tenth of the
+imaginary part, which would point to resistance in the netlist.
+
+==================  ==================================================================
+Figure              Meaning
+==================  ==================================================================
+pair.c_da_ff        capacitance at da, fF (c_db_ff, c_ga_ff, c_gb_ff, c_sa_ff and
+                    c_sb_ff alike)
+pair.imbalance_pct  largest of abs(C_A - C_B) / max(C_A, C_B) over drain, gate and
+                    source, in percent (row pair_balance, at most 2 %)
+==================  ==================================================================
+
+Measured by ``signoff sim signoff/sinter.toml pair -j 2`` on the extracted cell:
+
+=======  ======  ======  ======  ======  ======  ======  =============
+Corner   da      db      ga      gb      sa      sb      imbalance
+         (fF)    (fF)    (fF)    (fF)    (fF)    (fF)    (%)
+=======  ======  ======  ======  ======  ======  ======  =============
+tt       13.149  13.162  27.012  26.926  21.720  21.698  0.317 (gate)
+ss_hot   13.612  13.625  27.900  27.815  23.433  23.411  0.306 (gate)
+ff_cold  12.651  12.664  26.095  26.009  20.019  19.997  0.328 (gate)
+=======  ======  ======  ======  ======  ======  ======  =============
+
+The gate is the worst terminal at every corner, with ga 0.086 fF above gb. The devices of the two
+halves are alike, so the difference is the gate wiring (7.787 fF against 7.701 fF), mostly the
+capacitance to vss (2.913 fF against 2.823 fF). On the schematic (the same command with
+``--schematic``) the halves are the same netlist and the imbalance is below 1e-13 %. The schematic
+devices carry no diffusion areas, so their drains and sources lack the junction capacitance, and at
+tt they give 2.892 fF at each drain, 19.166 fF at each gate and 11.686 fF at each source.
+
+The cross-check of the gate of A (benches/crosscheck.py) runs the bench at tt on the extracted
+netlist that signoff simulates, and again on the same netlist with the transistors taken out. The
+second run gives 7.787 fF, which equals the sum of the six capacitors on ga in the netlist to within
+1e-5. The transistor part, 27.012 fF less 7.787 fF, is 19.225 fF against 19.227 fF, the sum of cgg,
+cgdo, cgso and cgbo of the four A devices at the operating point, and the check allows 5 %. By hand,
+W L Cox is 33.3 fF for a half (Cox 8.33 fF/um2 at the kit's 4.148 nm oxide). At the bench's bias
+the gate is just below threshold (Vt 0.70 V with 0.3 V of source-body bias, against 0.6 V of
+Vgs), so the intrinsic part is 15.29 fF, or 0.46 W L Cox, and the overlaps add 3.94 fF.
+
+Current mirror
+--------------
+
+``sinter::mirror -dev pfet_01v8 -ratio 1:4 -l 1 -ring n`` draws a current mirror as the same kind of
+row, with dummies at both ends and a closed tap ring. With ``-ratio a:b`` the input side in has a
+unit fingers and the output side out has b, every unit a finger of width -w. The units of in are
+spread through those of out. The k-th unit of in, counted from 0, takes the place nearest to
+(k + 1/2) n/a - 1/2 of the n = a + b places, and a tie goes towards the middle, so the order is
+symmetric about the centre unless a and b are both odd. For example, 1:4 gives out out in out out,
+2:2 gives out in in out, and 3:1 gives in in out in.
+
+Every gate is tied to one metal1 bar above the row, with the in track over it. The drains of in land
+on that track, so in is diode connected, and the drains of out land on the out track above it. Every
+source strip runs down in metal2 straight to the bottom side of the ring, which is the rail. The
+dummies are drawn and named as in the pair, and the units are named in1, out1 and so on.
+
+=====  ==================================================================
+Port   Function
+=====  ==================================================================
+in     gate of every unit and drain of the units of in, metal3 track
+out    drain of the units of out, metal3 track
+vdd    rail of a PMOS mirror: sources, body, n ring and dummies
+vss    rail of an NMOS mirror: sources, body, p ring and dummies
+=====  ==================================================================
+
+=========  ===================================  =============  ====================================
+Argument   Meaning                              Default        Accepted
+=========  ===================================  =============  ====================================
+-dev       device of every unit                 (required)     nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+                                                               pfet_01v8_lvt
+-ratio     units of in and of out, a:b          (required)     each 1 to 32
+-w         width of each unit                   2 um           0.42 um to 24 um
+-l         gate length                          kit minimum    0.15 um to 29 um (pfet_01v8_lvt
+                                                               from 0.35 um)
+-pattern   order of the units                   interleaved    interleaved
+-dummies   dummy fingers at each end            1              1 to 4
+-ring      tap ring                             the one that   p for NMOS, n for PMOS
+                                                suits -dev
+=========  ===================================  =============  ====================================
+
+The bounds are those of the pair, for the same reasons. The default unit of 2 um keeps the edges of
+the diffusion a small part of a unit's width. A ratio such as ``1-4``, ``0:4``, ``1:x`` or ``1:4:2``
+stops with ``sinter::mirror: -ratio must be a:b, two whole numbers from 1 to 32 (units of in and of
+out), got '1-4'``. The cell is named from the device, the unit, the ratio and the dummies, for
+example mirror_p2x1_1to4_d1 for the example call.
+
 Parameter corners
 -----------------
 
@@ -141,6 +331,43 @@ ring_p_smallest          p ring around the cell of tgate_smallest    p ring, sma
 ring_p_long              p ring around the cell of tgate_long        p ring, large gate
 ring_n_smallest          n ring around the cell of tgate_smallest    n ring, small gate
 ring_n_widest            n ring around the cell of tgate_widest      n ring, large gate
+ex_pair                  ``sinter::pair -dev nfet_01v8 -w 2 -l 0.5   example
+                         -fingers 4 -pattern ABBA -dummies 1
+                         -ring p``
+ex_mirror                ``sinter::mirror -dev pfet_01v8 -ratio 1:4  example
+                         -l 1 -ring n``
+pair_fewest              ``sinter::pair -dev pfet_01v8 -w 1          fewest fingers, ABAB, PMOS svt,
+                         -fingers 1 -pattern ABAB``                  n ring
+pair_most_fingers        ``sinter::pair -dev nfet_01v8_lvt -w 1      most fingers, NMOS lvt
+                         -fingers 32``
+pair_smallest            ``sinter::pair -dev nfet_01v8 -w 0.42       smallest finger, shortest gate,
+                         -l 0.15 -fingers 2``                        NMOS svt
+pair_p_smallest          ``sinter::pair -dev pfet_01v8 -w 0.42       the same in PMOS
+                         -l 0.15 -fingers 4 -ring n``
+pair_widest_n            ``sinter::pair -dev nfet_01v8 -w 24         widest finger in a long row,
+                         -fingers 16 -ring p``                       NMOS (LU.2)
+pair_widest_p            ``sinter::pair -dev pfet_01v8_lvt -w 24     widest finger in a long row,
+                         -l 0.35 -fingers 16``                       PMOS lvt at its shortest gate
+                                                                     (LU.3)
+pair_long                ``sinter::pair -dev pfet_01v8 -w 1 -l 29    longest gate, ABAB
+                         -fingers 2 -pattern ABAB``
+pair_abab_dummies        ``sinter::pair -dev nfet_01v8 -w 2 -l 0.5   ABAB with an odd count, most
+                         -fingers 3 -pattern ABAB -dummies 4``       dummies
+mirror_n_smallest        ``sinter::mirror -dev nfet_01v8 -ratio 1:1  1:1, fewest units, smallest
+                         -w 0.42 -l 0.15 -ring p``                   unit, shortest gate, NMOS svt,
+                                                                     p ring
+mirror_p_smallest        ``sinter::mirror -dev pfet_01v8 -ratio 1:1  the same in PMOS, n ring
+                         -w 0.42 -l 0.15``
+mirror_large_ratio       ``sinter::mirror -dev nfet_01v8_lvt         large ratio, NMOS lvt
+                         -ratio 1:32 -w 1``
+mirror_three_to_four     ``sinter::mirror -dev pfet_01v8_lvt         more than one unit of in, PMOS
+                         -ratio 3:4 -l 0.35``                        lvt
+mirror_most_fingers      ``sinter::mirror -dev nfet_01v8             most units
+                         -ratio 32:32 -w 0.5``
+mirror_widest            ``sinter::mirror -dev pfet_01v8 -ratio 1:2  widest unit
+                         -w 24 -ring n``
+mirror_long              ``sinter::mirror -dev nfet_01v8 -ratio 2:1  longest gate, more units of in
+                         -w 1 -l 29 -dummies 4``                     than of out, most dummies
 =======================  ==========================================  ==============================
 
 The n ring cells are listed with ``joined = ["vdd"]``, because their ring is a piece of vdd of its

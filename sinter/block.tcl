@@ -1,5 +1,13 @@
 namespace eval sinter {
-    variable blocks {th th_nodummy}
+    variable blocks {th th_nodummy comparator}
+    # the sizing keys that each block's recipe reads
+    variable blockkeys {
+        trackhold {th_n_dev th_p_dev th_fingers th_s1_n_w th_s1_n_l th_s1_p_w th_s1_p_l th_s2_n_w th_s2_n_l
+            th_s2_p_w th_s2_p_l th_clamp_dev th_clamp_w th_clamp_l th_inv th_delay th_pre_b th_drive_b th_pre_d th_drive_d}
+        comparator {cmp_in_dev cmp_in_w cmp_in_l cmp_in_fingers cmp_in_pattern cmp_tail_w cmp_tail_l cmp_reset_w
+            cmp_reset_l cmp_ltail_w cmp_ltail_l cmp_latch_n_w cmp_latch_p_w cmp_inject_w cmp_latch_l cmp_clkinv
+            cmp_buffer cmp_nand}
+    }
     variable tapcell sky130_fd_sc_hd__tapvpwrvgnd_1
     # the kit's flow places tap cells 13 um apart, and no run of clock cells between two taps is longer
     variable tapspan 13.0
@@ -14,7 +22,8 @@ proc sinter::block {name args} {
     set call sinter::block
     choice $call block $name $blocks
     set given [options $call [list -sizing [file join $sinter::home sizing values.tcl]] $args]
-    set values [sizes $call [dict get $given -sizing]]
+    set recipe [expr {$name eq "comparator" ? "comparator" : "trackhold"}]
+    set values [sizes $call [dict get $given -sizing] [dict get $sinter::blockkeys $recipe]]
     if {[exists $name]} {
         if {![info exists drawn($name)] || $drawn($name) ne $values} {
             error "$call: the cell $name exists already, drawn from other sizes"
@@ -22,14 +31,18 @@ proc sinter::block {name args} {
         return $name
     }
     drawing {
-        trackhold $name $values [expr {$name eq "th"}]
+        if {$recipe eq "comparator"} {
+            comparator $name $values
+        } else {
+            trackhold $name $values [expr {$name eq "th"}]
+        }
         set drawn($name) $values
         set name
     }
 }
 
 # The sizing file sets the array sizing; it is read in a scope of its own.
-proc sinter::sizes {call path} {
+proc sinter::sizes {call path needed} {
     if {![file readable $path]} {
         error "$call: -sizing: cannot read '$path'"
     }
@@ -39,8 +52,6 @@ proc sinter::sizes {call path} {
     if {![array exists sizing]} {
         error "$call: $path sets no array sizing"
     }
-    set needed {th_n_dev th_p_dev th_fingers th_s1_n_w th_s1_n_l th_s1_p_w th_s1_p_l th_s2_n_w th_s2_n_l
-        th_s2_p_w th_s2_p_l th_clamp_dev th_clamp_w th_clamp_l th_inv th_delay th_pre_b th_drive_b th_pre_d th_drive_d}
     foreach key $needed {
         if {![info exists sizing($key)]} {
             error "$call: $path lacks sizing($key)"

@@ -40,7 +40,34 @@ proc build_cells {} {
         lappend tops [sinter::expose [sinter::ring -type $type -around $corner($around)] $name $ports]
     }
 
-    lappend tops [sinter::block th] [sinter::block th_nodummy]
+    lappend tops [sinter::expose [sinter::pair -dev nfet_01v8 -w 2 -l 0.5 -fingers 4 -pattern ABBA -dummies 1 -ring p] \
+        ex_pair {da db ga gb sa sb vss}]
+    lappend tops [sinter::expose [sinter::mirror -dev pfet_01v8 -ratio 1:4 -l 1 -ring n] ex_mirror {in out vdd}]
+    foreach {name body call} {
+        pair_fewest vdd {sinter::pair -dev pfet_01v8 -w 1 -fingers 1 -pattern ABAB}
+        pair_most_fingers vss {sinter::pair -dev nfet_01v8_lvt -w 1 -fingers 32}
+        pair_smallest vss {sinter::pair -dev nfet_01v8 -w 0.42 -l 0.15 -fingers 2}
+        pair_p_smallest vdd {sinter::pair -dev pfet_01v8 -w 0.42 -l 0.15 -fingers 4 -ring n}
+        pair_widest_n vss {sinter::pair -dev nfet_01v8 -w 24 -fingers 16 -ring p}
+        pair_widest_p vdd {sinter::pair -dev pfet_01v8_lvt -w 24 -l 0.35 -fingers 16}
+        pair_long vdd {sinter::pair -dev pfet_01v8 -w 1 -l 29 -fingers 2 -pattern ABAB}
+        pair_abab_dummies vss {sinter::pair -dev nfet_01v8 -w 2 -l 0.5 -fingers 3 -pattern ABAB -dummies 4}
+    } {
+        lappend tops [sinter::expose [{*}$call] $name [list da db ga gb sa sb $body]]
+    }
+    foreach {name rail call} {
+        mirror_n_smallest vss {sinter::mirror -dev nfet_01v8 -ratio 1:1 -w 0.42 -l 0.15 -ring p}
+        mirror_p_smallest vdd {sinter::mirror -dev pfet_01v8 -ratio 1:1 -w 0.42 -l 0.15}
+        mirror_large_ratio vss {sinter::mirror -dev nfet_01v8_lvt -ratio 1:32 -w 1}
+        mirror_three_to_four vdd {sinter::mirror -dev pfet_01v8_lvt -ratio 3:4 -l 0.35}
+        mirror_most_fingers vss {sinter::mirror -dev nfet_01v8 -ratio 32:32 -w 0.5}
+        mirror_widest vdd {sinter::mirror -dev pfet_01v8 -ratio 1:2 -w 24 -ring n}
+        mirror_long vss {sinter::mirror -dev nfet_01v8 -ratio 2:1 -w 1 -l 29 -dummies 4}
+    } {
+        lappend tops [sinter::expose [{*}$call] $name [list in out $rail]]
+    }
+
+    lappend tops [sinter::block th] [sinter::block th_nodummy] [sinter::block comparator]
 
     file mkdir build/mag build/gds
     foreach cell [cellname list allcells] {

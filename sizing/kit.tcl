@@ -149,6 +149,36 @@ proc sizer::mim_formula {path} {
     return $scale
 }
 
+# threshold mismatch: sigma = mm * geometry(w, l) / sqrt(w l) for one device
+proc sizer::vth_mismatch {path model} {
+    set number [number_pattern]
+    set text [read_text $path]
+    if {![regexp "(?m)^\\+?\\s*sw_mm_vth0_sky130_fd_pr__${model}\\s*=\\s*($number)" $text -> value]} {
+        error "cannot parse sw_mm_vth0_sky130_fd_pr__$model in $path"
+    }
+    return $value
+}
+
+# the model scales its threshold mismatch by (a/l + b)(c/w + d)(e/(w l) + f); returns {a b c d e f}
+proc sizer::vth_geometry {path model} {
+    set number [number_pattern]
+    set text [read_text $path]
+    if {![regexp -indices "\\.subckt\\s+sky130_fd_pr__${model}\\s" $text start]} {
+        error "no sky130_fd_pr__$model in $path"
+    }
+    set end [string first .ends $text [lindex $start 0]]
+    set compact [string map {" " "" "\t" "" "\n+" ""} [string range $text [lindex $start 0] $end]]
+    set pattern "delvto=\\{swx_vth\\*\\(($number)\\*($number)/l\\+($number)\\)\\*\\(($number)\\*($number)/w\\+($number)\\)\\*\\(($number)\\*($number)/\\(w\\*l\\)\\+($number)\\)\\}"
+    if {[regexp $pattern $compact -> a1 a2 b c1 c2 d e1 e2 f]} {
+        return [list [expr {$a1 * $a2}] $b [expr {$c1 * $c2}] $d [expr {$e1 * $e2}] $f]
+    }
+    # the PMOS adds its mismatch after the scaled corner shift, so the geometry leaves it alone
+    if {[string first "+sw_mm_vth0_sky130_fd_pr__$model*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)\}" $compact] >= 0} {
+        return {0 1 0 1 0 1}
+    }
+    error "cannot parse the threshold shift of sky130_fd_pr__$model in $path"
+}
+
 proc sizer::tech_rules {path} {
     set text [read_text $path]
     set cif_nm {}
@@ -188,6 +218,10 @@ proc sizer::read_kit {pdk kit} {
 
     dict set kitinfo dw_scale [mim_formula [file join $continuous models_capacitors.spice]]
     dict set kitinfo mm_cmim [mim_mismatch [file join $continuous models_global.spice]]
+    foreach type {nfet pfet} {
+        dict set kitinfo mm_vth_$type [vth_mismatch [file join $continuous models_global.spice] ${type}_01v8]
+        dict set kitinfo vth_geometry_$type [vth_geometry [file join $continuous models_fet.spice] ${type}_01v8]
+    }
     foreach passive {nom high low} {
         set path [file join $continuous parameters_cap_$passive.spice]
         dict set kitinfo ca_$passive [cap_parameter $path sw_cap_mim_ca $factor]

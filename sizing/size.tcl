@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {kit rules spice steps attempts report} {
+foreach part {kit rules spice steps attempts comparator report} {
     source [file join $here $part.tcl]
 }
 
@@ -165,6 +165,9 @@ proc sizer::main {arguments} {
 
     # charge at mid-scale for the pedestal estimate
     dict set results pedestal_ops [dict get $outcome ops]
+
+    # comparator
+    dict set results comparator_sizing [size_comparator $folder $corners $kitinfo $lsb $comparator]
 
     dict set results options $options
     write_file [file join $folder results.dict] $results

@@ -295,6 +295,104 @@ test number-scale {widths in the kit's scale} -body {
     list [spice_number 4000000u] [spice_number 0.42] [expr {abs([spice_number 350n] - 3.5e-7) < 1e-15}] [spice_number 1.5MEG]
 } -result {4.0 0.42 1 1500000.0}
 
+# comparator: each device by its instance name, each kit cell by its instance name
+proc comparator_expected {values} {
+    upvar 1 $values sizing
+    set in [list $sizing(cmp_in_dev) [expr {$sizing(cmp_in_w) * $sizing(cmp_in_fingers)}] $sizing(cmp_in_l)]
+    set latch_n [list nfet_01v8 $sizing(cmp_latch_n_w) $sizing(cmp_latch_l)]
+    set latch_p [list pfet_01v8 $sizing(cmp_latch_p_w) $sizing(cmp_latch_l)]
+    return [dict create \
+        xtail [list nfet_01v8 [expr {2 * $sizing(cmp_tail_w)}] $sizing(cmp_tail_l)] xinp $in xinn $in \
+        xrstn [list pfet_01v8 $sizing(cmp_reset_w) $sizing(cmp_reset_l)] xrstp [list pfet_01v8 $sizing(cmp_reset_w) $sizing(cmp_reset_l)] \
+        xltail [list pfet_01v8 [expr {2 * $sizing(cmp_ltail_w)}] $sizing(cmp_ltail_l)] \
+        xlpp $latch_p xlpn $latch_p xlnp $latch_n xlnn $latch_n \
+        xinjp [list nfet_01v8 $sizing(cmp_inject_w) $sizing(cmp_latch_l)] xinjn [list nfet_01v8 $sizing(cmp_inject_w) $sizing(cmp_latch_l)]]
+}
+
+proc comparator_cells {path} {
+    set cells [dict create]
+    set channel [open $path r]
+    foreach line [split [read $channel] \n] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]] && [string match sky130_fd_sc_hd__* [lindex $words end]]} {
+            dict set cells [lindex $words 0] [lindex $words end]
+        }
+    }
+    close $channel
+    return $cells
+}
+
+proc check_comparator {path values} {
+    upvar 1 $values sizing
+    set expected [comparator_expected sizing]
+    set problems {}
+    set found [dict create]
+    foreach device [read_cell $path comparator] {
+        set name [dict get $device name]
+        if {![dict exists $expected $name]} {
+            lappend problems "$name is not a device of the sizing"
+            continue
+        }
+        dict set found $name 1
+        lassign [dict get $expected $name] model width length
+        if {[dict get $device model] ne "sky130_fd_pr__$model"} {
+            lappend problems "$name is [dict get $device model], sizing says $model"
+        }
+        if {abs([dict get $device w] - $width) > 0.005} {
+            lappend problems "$name has w=[format %g [dict get $device w]], sizing says [format %g $width]"
+        }
+        if {abs([dict get $device l] - $length) > 0.005} {
+            lappend problems "$name has l=[format %g [dict get $device l]], sizing says [format %g $length]"
+        }
+    }
+    foreach name [dict keys $expected] {
+        if {![dict exists $found $name]} {
+            lappend problems "no device $name"
+        }
+    }
+    set cells [comparator_cells $path]
+    foreach {name role} {xclkb clkinv xbufp buffer xbufn buffer xsrp nand xsrn nand} {
+        set wanted [string tolower $sizing(cmp_$role)]
+        if {![dict exists $cells $name]} {
+            lappend problems "no cell $name"
+        } elseif {[dict get $cells $name] ne $wanted} {
+            lappend problems "$name is [dict get $cells $name], sizing says $wanted"
+        }
+    }
+    return $problems
+}
+
+test case-comparator {a comparator case that matches its values} -body {
+    array set sizing [case_values]
+    check_comparator [file join $cases cellsizes_comparator.spice] sizing
+} -result {}
+
+test case-comparator-width {a tail width off and a latch length off are found} -body {
+    array set sizing [case_values]
+    set sizing(cmp_tail_w) 2
+    set sizing(cmp_latch_l) 0.2
+    check_comparator [file join $cases cellsizes_comparator.spice] sizing
+} -result {{xtail has w=2, sizing says 4} {xlpp has l=0.15, sizing says 0.2} {xlpn has l=0.15, sizing says 0.2} {xlnp has l=0.15, sizing says 0.2} {xlnn has l=0.15, sizing says 0.2} {xinjp has l=0.15, sizing says 0.2} {xinjn has l=0.15, sizing says 0.2}}
+
+test case-comparator-missing {a missing device, an extra device and a wrong cell are found} -body {
+    array set sizing [case_values]
+    set path [file join $root build tests cellsizes_comparator_edit.spice]
+    file mkdir [file dirname $path]
+    set channel [open [file join $cases cellsizes_comparator.spice]]
+    set text [read $channel]
+    close $channel
+    set text [string map {"xrstp dp" "xrstq dp" "sky130_fd_sc_hd__nand2_1\n.ends" "sky130_fd_sc_hd__nand2_2\n.ends"} $text]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    check_comparator $path sizing
+} -result {{xrstq is not a device of the sizing} {no device xrstp} {xsrn is sky130_fd_sc_hd__nand2_2, sizing says sky130_fd_sc_hd__nand2_1}}
+
+test case-comparator-none {a netlist without the comparator fails} -body {
+    array set sizing [case_values]
+    check_comparator [file join $cases cellsizes_th.spice] sizing
+} -returnCodes error -match glob -result {*has no subcircuit comparator}
+
 # the cells against sizing/values.tcl
 set values_path [file join $root sizing values.tcl]
 set th_path [file join $root cells th.spice]
@@ -309,6 +407,11 @@ test cells-nodummy {cells/th_nodummy.spice matches sizing/values.tcl, with no du
     source $values_path
     set tops [lindex [check_cell $th_path th sizing 1] 1]
     lindex [check_cell $nodummy_path th_nodummy sizing 0 $tops] 0
+} -result {}
+
+test cells-comparator {cells/comparator.spice matches sizing/values.tcl} -body {
+    source $values_path
+    check_comparator [file join $root cells comparator.spice] sizing
 } -result {}
 
 set passed $::tcltest::numTests(Passed)

@@ -35,6 +35,23 @@ if {[catch {
     puts $channel [list source [file normalize build/tests/sizing_small.tcl]]
     puts $channel [list set sizing(th_s2_n_body) bulk]
     close $channel
+
+    # comparator cases: the project's sizing with one key removed or changed
+    foreach {name key value} {
+        cmp_no_tail cmp_tail_w {}
+        cmp_nand_nokit cmp_nand nokit_nand2_1
+        cmp_nand_absent cmp_nand sky130_fd_sc_hd__nand2_3
+        cmp_buffer_nand cmp_buffer sky130_fd_sc_hd__nand2_1
+        cmp_abba_odd cmp_in_fingers 3
+        cmp_input_pmos cmp_in_dev pfet_01v8
+        cmp_latch_short cmp_latch_l 0.1
+        cmp_wide cmp_latch_n_w 3
+    } {
+        set channel [open build/tests/sizing_$name.tcl w]
+        puts $channel [list source [file normalize sizing/values.tcl]]
+        puts $channel [expr {$value eq "" ? [list unset sizing($key)] : [list set sizing($key) $value]}]
+        close $channel
+    }
 } problem]} {
     puts "primitives.test cannot start: $problem"
     puts "0 passed, 1 failed"
@@ -386,6 +403,228 @@ test ring-option-unknown {an unknown option} -body {
     refused {sinter::ring -type p -around tg_n1x0p15_p2x0p15_f1_half -gap 1}
 } -result {sinter::ring: unknown option '-gap'; accepted options: -type, -around}
 
+# pair
+
+# the instances of a cell from left to right, by the x of their origins, from a saved copy
+proc placed {cell} {
+    set folder [file normalize build/tests/placed]
+    file mkdir $folder
+    set shown [cellname list window]
+    load $cell
+    cellname filepath $cell $folder
+    save
+    load $shown
+    set channel [open [file join $folder $cell.mag]]
+    set text [read $channel]
+    close $channel
+    set found {}
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^use\s+\S+\s+(\S+)} $line -> name]} {
+            continue
+        }
+        if {$name ne "" && [regexp {^transform -?\d+ -?\d+ (-?\d+) } $line -> x]} {
+            lappend found [list $name $x]
+            set name ""
+        }
+    }
+    return [lmap entry [lsort -integer -index 1 $found] {lindex $entry 0}]
+}
+
+test pair-example {the example call draws a cell} -body {
+    sinter::pair -dev nfet_01v8 -w 2 -l 0.5 -fingers 4 -pattern ABBA -dummies 1 -ring p
+} -result pair_n2x0p5_f4_abba_d1
+
+test pair-same {the same arguments, written otherwise, give the same cell and draw nothing} -body {
+    set before [cells]
+    set again [sinter::pair -ring p -fingers 4 -w 2.0 -l 0.50 -dev sky130_fd_pr__nfet_01v8]
+    list $again [expr {[cells] eq $before}]
+} -result {pair_n2x0p5_f4_abba_d1 1}
+
+test pair-pins {the pair has its ports, with vss on the p ring} -body {
+    lsort [dict keys [sinter::pins pair_n2x0p5_f4_abba_d1]]
+} -result {da db ga gb sa sb vss}
+
+test pair-order {the fingers in the pattern, a dummy at each end} -body {
+    placed pair_n2x0p5_f4_abba_d1
+} -result {dummy_left_1 a1 b1 b2 a2 a3 b3 b4 a4 dummy_right_1}
+
+test pair-abab {ABAB with an odd count and two dummies at each end} -body {
+    placed [sinter::pair -dev nfet_01v8 -w 1 -fingers 3 -pattern ABAB -dummies 2]
+} -result {dummy_left_2 dummy_left_1 a1 b1 a2 b2 a3 b3 dummy_right_1 dummy_right_2}
+
+test pair-pmos {a PMOS pair takes the n ring by default, with vdd as its body} -body {
+    set cell [sinter::pair -dev pfet_01v8_lvt -w 1 -l 0.35 -fingers 2]
+    list $cell [lsort [dict keys [sinter::pins $cell]]]
+} -result {pair_plvt1x0p35_f2_abba_d1 {da db ga gb sa sb vdd}}
+
+test pair-tracks {every track reaches past the ring on both sides} -body {
+    set cell pair_n2x0p5_f4_abba_d1
+    lassign [sinter::bbox $cell] x1 y1 x2 y2
+    set ring [lindex [dict get [sinter::pins $cell] vss] 0]
+    set past {}
+    foreach net {da db ga gb sa sb} {
+        lassign [lindex [dict get [sinter::pins $cell] $net] 0] layer left bottom right top
+        lappend past [expr {$layer eq "m3" && $left < [lindex $ring 1] && $right > [lindex $ring 3] && $left > $x1 && $right < $x2}]
+    }
+    set past
+} -result {1 1 1 1 1 1}
+
+test pair-dev-missing {no device} -body {
+    refused {sinter::pair -w 2 -fingers 4}
+} -result {sinter::pair: missing -dev; accepted values: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+
+test pair-dev-nokit {a device that no kit here has} -body {
+    refused {sinter::pair -dev nokit_nfet -w 2 -fingers 4}
+} -result {sinter::pair: unknown -dev 'nokit_nfet'; accepted values: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+
+test pair-width-missing {no finger width} -body {
+    refused {sinter::pair -dev nfet_01v8 -fingers 4}
+} -result {sinter::pair: missing -w (width of each finger in um)}
+
+test pair-fingers-missing {no finger count} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 2}
+} -result {sinter::pair: missing -fingers (fingers of each half)}
+
+test pair-abba-odd {an odd finger count for ABBA} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 2 -fingers 3 -pattern ABBA}
+} -result {sinter::pair: -fingers 3 is odd, but -pattern ABBA needs an even count; use an even -fingers or -pattern ABAB}
+
+test pair-pattern-unknown {an unknown pattern} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 2 -fingers 4 -pattern AABB}
+} -result {sinter::pair: unknown -pattern 'AABB'; accepted values: ABBA, ABAB}
+
+test pair-ring-nmos {an n ring around NMOS} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 2 -fingers 4 -ring n}
+} -result {sinter::pair: -ring n does not suit -dev nfet_01v8, an NMOS in the substrate; accepted values: p}
+
+test pair-ring-pmos {a p ring around PMOS} -body {
+    refused {sinter::pair -dev pfet_01v8 -w 2 -fingers 4 -ring p}
+} -result {sinter::pair: -ring p does not suit -dev pfet_01v8, a PMOS in an n-well; accepted values: n}
+
+test pair-ring-unknown {an unknown ring} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 2 -fingers 4 -ring q}
+} -result {sinter::pair: unknown -ring 'q'; accepted values: p, n}
+
+test pair-width-under {a finger just under the kit minimum} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 0.41 -fingers 2}
+} -result {sinter::pair: -w 0.41 is under the kit minimum of 0.42 um}
+
+test pair-width-over {a finger just past the widest} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 24.01 -fingers 2}
+} -result {sinter::pair: -w 24.01 is over the maximum of 24 um}
+
+test pair-width-most {a finger at the widest} -body {
+    sinter::pair -dev nfet_01v8 -w 24 -fingers 2
+} -result pair_n24x0p15_f2_abba_d1
+
+test pair-length-under {a low-threshold PMOS gate just under its minimum} -body {
+    refused {sinter::pair -dev pfet_01v8_lvt -w 1 -l 0.34 -fingers 2}
+} -result {sinter::pair: -l 0.34 is under the kit minimum of 0.35 um}
+
+test pair-length-over {a gate just past the longest} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 1 -l 29.01 -fingers 2}
+} -result {sinter::pair: -l 29.01 is over the maximum of 29 um}
+
+test pair-fingers-over {one finger past the most} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 1 -fingers 34}
+} -result {sinter::pair: -fingers must be a whole number from 1 to 32, got '34'}
+
+test pair-fingers-zero {no fingers} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 1 -fingers 0 -pattern ABAB}
+} -result {sinter::pair: -fingers must be a whole number from 1 to 32, got '0'}
+
+test pair-dummies-none {no dummies} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 1 -fingers 2 -dummies 0}
+} -result {sinter::pair: -dummies must be a whole number from 1 to 4, got '0'}
+
+test pair-dummies-over {one dummy past the most} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 1 -fingers 2 -dummies 5}
+} -result {sinter::pair: -dummies must be a whole number from 1 to 4, got '5'}
+
+test pair-option-unknown {an unknown option} -body {
+    refused {sinter::pair -dev nfet_01v8 -w 1 -fingers 2 -ratio 1:1}
+} -result {sinter::pair: unknown option '-ratio'; accepted options: -dev, -w, -l, -fingers, -pattern, -dummies, -ring}
+
+# mirror
+
+test mirror-example {the example call draws a cell} -body {
+    sinter::mirror -dev pfet_01v8 -ratio 1:4 -l 1 -ring n
+} -result mirror_p2x1_1to4_d1
+
+test mirror-same {the same arguments, written otherwise, give the same cell and draw nothing} -body {
+    set before [cells]
+    set again [sinter::mirror -l 1.0 -w 2 -pattern interleaved -dev sky130_fd_pr__pfet_01v8 -ratio 1:4]
+    list $again [expr {[cells] eq $before}]
+} -result {mirror_p2x1_1to4_d1 1}
+
+test mirror-pins {the mirror has in, out and its rail} -body {
+    lsort [dict keys [sinter::pins mirror_p2x1_1to4_d1]]
+} -result {in out vdd}
+
+test mirror-order {the unit of in in the middle of those of out} -body {
+    placed mirror_p2x1_1to4_d1
+} -result {dummy_left_1 out1 out2 in1 out3 out4 dummy_right_1}
+
+test mirror-interleave {in spread symmetrically wherever the counts allow} -body {
+    lmap ratio {{1 1} {1 2} {2 2} {2 4} {3 4} {4 1} {2 5} {3 1}} {
+        string map {in I out O} [join [sinter::interleave {*}$ratio] {}]
+    }
+} -result {IO OIO OIIO OIOOIO OIOIOIO IIOII OIOOOIO IIOI}
+
+test mirror-nmos {an NMOS mirror takes the p ring and vss by default} -body {
+    set cell [sinter::mirror -dev nfet_01v8 -ratio 2:3 -w 1]
+    list $cell [lsort [dict keys [sinter::pins $cell]]] [placed $cell]
+} -result {mirror_n1x0p15_2to3_d1 {in out vss} {dummy_left_1 out1 in1 out2 in2 out3 dummy_right_1}}
+
+test mirror-dev-missing {no device} -body {
+    refused {sinter::mirror -ratio 1:4}
+} -result {sinter::mirror: missing -dev; accepted values: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+
+test mirror-dev-nokit {a device with the kit prefix but no such device} -body {
+    refused {sinter::mirror -dev sky130_fd_pr__nokit_pfet -ratio 1:4}
+} -result {sinter::mirror: unknown -dev 'nokit_pfet'; accepted values: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+
+test mirror-ratio-missing {no ratio} -body {
+    refused {sinter::mirror -dev pfet_01v8}
+} -result {sinter::mirror: missing -ratio (units of in and of out, as a:b)}
+
+test mirror-ratio-garbled {ratios that do not parse} -body {
+    lmap ratio {1-4 0:4 4:0 1:x 1:4:2 :4 1.5:4 -1:4} {
+        refused [list sinter::mirror -dev pfet_01v8 -ratio $ratio]
+    }
+} -result [lmap ratio {1-4 0:4 4:0 1:x 1:4:2 :4 1.5:4 -1:4} {
+    expr {"sinter::mirror: -ratio must be a:b, two whole numbers from 1 to 32 (units of in and of out), got '$ratio'"}
+}]
+
+test mirror-ratio-over {a ratio one unit past the most, on either side} -body {
+    list [refused {sinter::mirror -dev pfet_01v8 -ratio 1:33}] [refused {sinter::mirror -dev pfet_01v8 -ratio 33:1}]
+} -result {{sinter::mirror: -ratio must be a:b, two whole numbers from 1 to 32 (units of in and of out), got '1:33'} {sinter::mirror: -ratio must be a:b, two whole numbers from 1 to 32 (units of in and of out), got '33:1'}}
+
+test mirror-ring-pmos {a p ring around a PMOS mirror} -body {
+    refused {sinter::mirror -dev pfet_01v8 -ratio 1:4 -ring p}
+} -result {sinter::mirror: -ring p does not suit -dev pfet_01v8, a PMOS in an n-well; accepted values: n}
+
+test mirror-ring-nmos {an n ring around an NMOS mirror} -body {
+    refused {sinter::mirror -dev nfet_01v8_lvt -ratio 1:4 -ring n}
+} -result {sinter::mirror: -ring n does not suit -dev nfet_01v8_lvt, an NMOS in the substrate; accepted values: p}
+
+test mirror-pattern-unknown {a pattern that the mirror does not draw} -body {
+    refused {sinter::mirror -dev pfet_01v8 -ratio 1:4 -pattern ABBA}
+} -result {sinter::mirror: unknown -pattern 'ABBA'; accepted values: interleaved}
+
+test mirror-width-over {a unit just past the widest} -body {
+    refused {sinter::mirror -dev pfet_01v8 -ratio 1:4 -w 24.01}
+} -result {sinter::mirror: -w 24.01 is over the maximum of 24 um}
+
+test mirror-length-over {a gate just past the longest} -body {
+    refused {sinter::mirror -dev pfet_01v8 -ratio 1:4 -l 29.01}
+} -result {sinter::mirror: -l 29.01 is over the maximum of 29 um}
+
+test mirror-dummies-none {no dummies} -body {
+    refused {sinter::mirror -dev pfet_01v8 -ratio 1:4 -dummies 0}
+} -result {sinter::mirror: -dummies must be a whole number from 1 to 4, got '0'}
+
 # cleanup after a failure part way through drawing
 
 test cleanup-tgate {a failure while drawing leaves no cell behind} -setup {
@@ -417,11 +656,28 @@ test cleanup-ring {a ring that fails while drawing leaves the enclosed cell alon
     rename ::sinter::ringpaint_kept ::sinter::ringpaint
 } -result {{ring refused} 1}
 
+test cleanup-pair {a pair that fails while drawing leaves neither its cell nor its new device behind} -setup {
+    rename ::sinter::rowstub ::sinter::rowstub_kept
+    proc ::sinter::rowstub {args} {
+        error "stub refused"
+    }
+} -body {
+    list [refused {sinter::pair -dev nfet_01v8 -w 3 -fingers 2}] [sinter::exists pair_n3x0p15_f2_abba_d1] \
+        [sinter::exists dev_n_w3_l0p15_f1]
+} -cleanup {
+    rename ::sinter::rowstub {}
+    rename ::sinter::rowstub_kept ::sinter::rowstub
+} -result {{stub refused} 0 0}
+
+test cleanup-pair-retry {the same pair is drawn once the failure is gone} -body {
+    sinter::pair -dev nfet_01v8 -w 3 -fingers 2
+} -result pair_n3x0p15_f2_abba_d1
+
 # blocks
 
 test block-unknown {an unknown block} -body {
     refused {sinter::block nokit_block}
-} -result {sinter::block: unknown block 'nokit_block'; accepted values: th, th_nodummy}
+} -result {sinter::block: unknown block 'nokit_block'; accepted values: th, th_nodummy, comparator}
 
 test block-sizing-absent {a sizing file that is not there} -body {
     refused {sinter::block th -sizing tests/cases/absent.tcl}
@@ -484,6 +740,95 @@ test block-body {S2 sits in a deep n-well exactly when the project's sizing puts
     set deep [lsearch -all -inline [cellname list children th_nodummy] *_dnw]
     expr {[llength $deep] == $inner}
 } -result 1
+
+# comparator
+
+# the labels of a cell's own paint, by name, each as its layer and box, from a saved copy
+proc labelled {cell} {
+    set folder [file normalize build/tests/labelled]
+    file mkdir $folder
+    set shown [cellname list window]
+    load $cell
+    cellname filepath $cell $folder
+    save
+    load $shown
+    set channel [open [file join $folder $cell.mag]]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach {-> layer x1 y1 x2 y2 name} [regexp -all -inline -line {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $text] {
+        dict set found $name [list $layer $x1 $y1 $x2 $y2]
+    }
+    return $found
+}
+
+test comparator-lacking {a sizing file without the tail's width} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_no_tail.tcl}
+} -result {sinter::block: build/tests/sizing_cmp_no_tail.tcl lacks sizing(cmp_tail_w)}
+
+test comparator-nand-nokit {a NAND from no kit here} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_nand_nokit.tcl}
+} -result {sinter::block: sizing(cmp_nand) 'nokit_nand2_1' is no sky130_fd_sc_hd two-input NAND}
+
+test comparator-nand-absent {a NAND of the kit's form that the kit does not hold} -body {
+    string match {sinter::block: sizing(cmp_nand): sinter: the kit has no cell sky130_fd_sc_hd__nand2_3 (no *)} \
+        [refused {sinter::block comparator -sizing build/tests/sizing_cmp_nand_absent.tcl}]
+} -result 1
+
+test comparator-buffer-nand {a NAND named as the buffer} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_buffer_nand.tcl}
+} -result {sinter::block: sizing(cmp_buffer) 'sky130_fd_sc_hd__nand2_1' is no sky130_fd_sc_hd inverter}
+
+test comparator-abba-odd {an odd finger count for an ABBA input pair, named by its keys} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_abba_odd.tcl}
+} -result {sinter::block: sizing(cmp_in_fingers) 3 is odd, but sizing(cmp_in_pattern) ABBA needs an even count; use an even sizing(cmp_in_fingers) or sizing(cmp_in_pattern) ABAB}
+
+test comparator-input-pmos {a PMOS input pair} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_input_pmos.tcl}
+} -result {sinter::block: unknown sizing(cmp_in_dev) 'pfet_01v8'; accepted values: nfet_01v8, nfet_01v8_lvt}
+
+test comparator-latch-short {a latch length under the kit minimum, refused after two pairs are drawn} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_latch_short.tcl}
+} -result {sinter::block: sizing(cmp_latch_l) 0.1 is under the kit minimum of 0.15 um}
+
+test comparator-build {the project's sizing draws the block with its ports} -body {
+    set cell [sinter::block comparator]
+    list $cell [lsort [dict keys [sinter::pins $cell]]]
+} -result {comparator {clk outn outp vdd vinn vinp vss}}
+
+test comparator-same {the same sizing gives the same cell and draws nothing} -body {
+    set before [cells]
+    list [sinter::block comparator -sizing sizing/values.tcl] [expr {[cells] eq $before}]
+} -result {comparator 1}
+
+test comparator-other-sizes {the block cannot be drawn again from other sizes} -body {
+    refused {sinter::block comparator -sizing build/tests/sizing_cmp_wide.tcl}
+} -result {sinter::block: the cell comparator exists already, drawn from other sizes}
+
+test comparator-row {the pairs from left to right on one row} -body {
+    lmap name [placed comparator] {expr {$name in {tail input reset inject latchn latchp ltail} ? $name : [continue]}}
+} -result {tail input reset inject latchn latchp ltail}
+
+test comparator-labels {the ports and the inner nets that the benches probe are labelled in the top cell} -body {
+    lsort [dict keys [labelled comparator]]
+} -result {clk dn dp ln lp outn outp vdd vinn vinp vss}
+
+test comparator-mirror {dn and dp, and lp and ln, lie on mirror images across the row's axis} -body {
+    set found [labelled comparator]
+    lmap {one other} {dn dp lp ln} {
+        lassign [dict get $found $one] layer x1 y1 x2 y2
+        expr {[dict get $found $other] eq [list $layer $x1 [expr {-$y2}] $x2 [expr {-$y1}]]}
+    }
+} -result {1 1}
+
+test comparator-levels {overlapping lines stack, lines apart share a level, none goes under its floor} -body {
+    sinter::levels {a 0 100 0 b 50 150 0 c 300 400 0 d 0 10 -2 e 130 200 0} 40
+} -result {a 0 b 1 c 0 d -2 e 2}
+
+test comparator-spaced {wires of two nets too close are refused, those of one net or apart are not} -body {
+    list [catch {sinter::spaced {a 0 0 100 b 80 50 150} 92 "metal2 risers"} message] $message \
+        [sinter::spaced {a 0 0 100 a 50 0 100 b 200 0 100 c 80 200 300} 92 "metal2 risers"]
+} -result {1 {sinter::block: the metal2 risers of a and b lie 0.4 um apart} {}}
 
 # clock rows
 

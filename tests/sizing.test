@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {kit rules spice steps attempts report} {
+foreach part {kit rules spice steps attempts comparator report} {
     source [file join $root sizing $part.tcl]
 }
 set script [file join $root sizing size.tcl]
@@ -544,6 +544,102 @@ test square-law {the swept R_on at its worst point agrees with the square law wi
     set check [sizer::square_law_check $op $design [sizer::celsius $corners ss_cold]]
     list [expr {$input > 0.8 && $input < 1.2}] [near [dict get $check simulated] $resistance 0.02] [dict get $check agrees]
 } -result {1 1 1}
+
+# comparator
+test cmp-threshold-hand {the NMOS threshold sigma of a 2 x 0.5 um device and of a pair of two such fingers a half} -body {
+    set geometry {0.064 0.992 0.245 0.965 0.056 0.999}
+    list [near [sizer::vth_sigma 3.356e-3 $geometry 2 0.5] 4.312e-3 0.001] \
+        [near [sizer::pair_sigma 3.356e-3 $geometry 2 0.5 2] 4.312e-3 0.001] \
+        [near [sizer::pair_sigma 5.856e-3 {0 1 0 1 0 1} 2 0.15 1] [expr {sqrt(2) * 5.856e-3 / sqrt(0.3)}] 1e-9]
+} -result {1 1 1}
+
+test cmp-kit {the kit gives the threshold mismatch of both devices and the NMOS geometry} -body {
+    set kitinfo [sizer::read_kit $pdk sky130A]
+    list [dict get $kitinfo mm_vth_nfet] [dict get $kitinfo mm_vth_pfet] [dict get $kitinfo vth_geometry_pfet] \
+        [near [lindex [dict get $kitinfo vth_geometry_nfet] 2] 0.245 1e-9]
+} -result {3.356e-03 5.856e-03 {0 1 0 1 0 1} 1}
+
+test cmp-kit-mismatch {a damaged NMOS threshold mismatch fails with its file} -body {
+    set copy [copy_kit vth]
+    damage [file join $copy sky130A libs.tech combined continuous models_global.spice] \
+        "sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03" "sw_mm_vth0_sky130_fd_pr__nfet_01v8 = x"
+    sizer::read_kit $copy sky130A
+} -returnCodes error -match glob -result {cannot parse sw_mm_vth0_sky130_fd_pr__nfet_01v8 in *models_global.spice}
+
+test cmp-kit-geometry {a changed threshold scaling fails} -body {
+    set copy [copy_kit geometry]
+    damage [file join $copy sky130A libs.tech combined continuous models_fet.spice] \
+        "delvto = \{swx_vth*(0.008*8/l+0.992)" "delvto = \{swx_vth*(0.008*8/l/l+0.992)"
+    sizer::read_kit $copy sky130A
+} -returnCodes error -match glob -result {cannot parse the threshold shift of sky130_fd_pr__nfet_01v8 in *models_fet.spice}
+
+test cmp-offset-sum {offsets of pairs add by their squares, each times its sensitivity} -body {
+    near [sizer::offset_sigma {3e-3 1.0 4e-3 0.5}] [expr {sqrt(13) * 1e-3}] 1e-9
+} -result 1
+
+test cmp-offset-limit {3 sigma just over 2 LSB fails, just under passes} -body {
+    set lsb 9.375e-3
+    list [sizer::offset_ok [expr {2 * $lsb / 3 * 1.001}] $lsb] [sizer::offset_ok [expr {2 * $lsb / 3 * 0.999}] $lsb]
+} -result {0 1}
+
+proc candidate {name met energy} {
+    return [dict create name $name met $met energy $energy]
+}
+
+test cmp-least-energy {the met candidate with the least energy wins, in either order} -body {
+    set a [candidate a 1 2.3e-13]
+    set b [candidate b 1 2.2e-13]
+    set c [candidate c 0 1.5e-13]
+    list [dict get [sizer::least_energy [list $a $b $c]] name] [dict get [sizer::least_energy [list $c $b $a]] name]
+} -result {b b}
+
+test cmp-least-none {no met candidate is an error} -body {
+    sizer::least_energy [list [candidate a 0 1e-13]]
+} -returnCodes error -match glob -result {no input pair and latch*}
+
+test cmp-tau-hand {0.1 ns more at 0.01 LSB than at 0.5 LSB is a tau of 0.1 ns / ln 50} -body {
+    near [sizer::regeneration_tau 0.6e-9 0.01 0.5e-9 0.5] [expr {0.1e-9 / log(50)}] 1e-9
+} -result 1
+
+test cmp-tau-slower {a small input that decides faster is an error} -body {
+    sizer::regeneration_tau 0.4e-9 0.01 0.5e-9 0.5
+} -returnCodes error -match glob -result {*is not slower*}
+
+test cmp-tau-inputs {inputs that do not rise are an error} -body {
+    sizer::regeneration_tau 0.6e-9 0.5 0.5e-9 0.01
+} -returnCodes error -match glob -result {*must be positive and rising}
+
+test cmp-integration-hand {2 x 5.61 fF x 0.74 V over 103.3 uA is 80.4 ps} -body {
+    near [sizer::integration_time 5.61e-15 0.74 103.3e-6] 80.4e-12 0.001
+} -result 1
+
+test cmp-noise-hand {4 k T / (g_m T) at 27 C, 427.8 uS and 145 ps is 0.517 mV} -body {
+    near [sizer::noise_sigma 427.8e-6 145e-12 27] 0.517e-3 0.002
+} -result 1
+
+test cmp-budget-hand {half of 41.67 ns less 3 ns, 1.5 ns and 27.6 tau of 30.7 ps is 15.49 ns} -body {
+    set reserve [sizer::metastability_reserve 30.7e-12 1e-12]
+    list [near $reserve 0.8483e-9 0.001] [near [sizer::decision_budget [expr {1 / 24e6}] 3e-9 1.5e-9 $reserve] 15.485e-9 0.001]
+} -result {1 1}
+
+test cmp-values {sizing/values.tcl holds the comparator sizes, cells and budget, and the doc states the budget} -body {
+    source [file join $root sizing values.tcl]
+    set keys {cmp_in_dev cmp_in_w cmp_in_l cmp_in_fingers cmp_in_pattern cmp_tail_w cmp_tail_l cmp_reset_w cmp_reset_l
+        cmp_ltail_w cmp_ltail_l cmp_latch_n_w cmp_latch_p_w cmp_inject_w cmp_latch_l cmp_clkinv cmp_buffer cmp_nand cmp_budget_ns}
+    list [llength [lmap key $keys {expr {[info exists sizing($key)] ? $key : [continue]}}]] [llength $keys] \
+        [expr {$sizing(cmp_in_pattern) ne "ABBA" || $sizing(cmp_in_fingers) % 2 == 0}] \
+        [expr {[string first "= $sizing(cmp_budget_ns) ns. This" [string map {\n " "} [doc_text]]] >= 0}]
+} -result {19 19 1 1}
+
+test cmp-goal {the decision goal and the decision_budget row hold the sized budget rounded down to 0.1 ns} -body {
+    source [file join $root sizing values.tcl]
+    set channel [open [file join $root signoff sar8.toml]]
+    set text [read $channel]
+    close $channel
+    set bound [expr {floor($sizing(cmp_budget_ns) * 10) / 10}]
+    list [regexp "\\\[\\\[goal\\\]\\\]\\s*figure = \"spec.decision_budget\"\\s*max = $bound\\s" $text] \
+        [regexp "name = \"decision_budget\"\[^\\\[\]*max = $bound\\s" $text]
+} -result {1 1}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import sys
 
@@ -16,6 +17,9 @@ PLATE = os.path.join("plate", "tt", "plate.txt")
 PLATE_OP = os.path.join(CASE, "plate_op.out")
 PLATE_TH = os.path.join(CASE, "plate_th.spice")
 OPERATING_POINT = crosscheck.plate_operating_point
+PAIR_CASE = os.path.join(ROOT, "tests", "cases", "pair_crosscheck")
+PAIR_FULL = os.path.join(PAIR_CASE, "full.out")
+SIMULATE = crosscheck.pair_simulate
 
 
 @pytest.fixture(autouse=True)
@@ -25,6 +29,21 @@ def stored_plate_op(monkeypatch):
         output = handle.read()
     monkeypatch.setattr(crosscheck, "PLATE_CELL", PLATE_TH)
     monkeypatch.setattr(crosscheck, "plate_operating_point", lambda devices: output)
+
+
+@pytest.fixture(autouse=True)
+def stored_pair_run(monkeypatch, tmp_path):
+    """The case's ex_pair netlist, with the stored output of its run on the kit; the wiring alone runs in ngspice."""
+    with open(PAIR_FULL) as handle:
+        output = handle.read()
+    monkeypatch.setattr(crosscheck, "PAIR_NETLIST", os.path.join(PAIR_CASE, "ex_pair.spice"))
+    monkeypatch.setattr(crosscheck, "PAIR_RUN", str(tmp_path / "pair_run"))
+    monkeypatch.setattr(crosscheck, "pair_simulate", lambda cell, folder, kit, probes=(): output if kit else SIMULATE(cell, folder, kit, probes))
+
+
+@pytest.fixture(autouse=True)
+def case_comparator(monkeypatch):
+    monkeypatch.setattr(crosscheck, "DECISION_NETLIST", os.path.join(CASE, "comparator.spice"))
 
 
 @pytest.fixture
@@ -52,7 +71,7 @@ def run(case, capsys):
 def test_case_agrees(case, capsys):
     status, output = run(case, capsys)
     assert status == 0
-    assert output.out.splitlines()[-1] == "7 passed, 0 failed"
+    assert output.out.splitlines()[-1] == "10 passed, 0 failed"
 
 
 @pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False), (-1.0, False)])
@@ -61,7 +80,7 @@ def test_pedestal_bounds(case, capsys, factor, good):
     edit_column(case / PEDESTAL, "bare_x", lambda word: repr(float(word) * 40.0 / (46.2315 / 1.8) * factor))
     status, output = run(case, capsys)
     assert (status == 0) == good
-    assert output.out.splitlines()[-1] == ("7 passed, 0 failed" if good else "6 passed, 1 failed")
+    assert output.out.splitlines()[-1] == ("10 passed, 0 failed" if good else "9 passed, 1 failed")
 
 
 @pytest.mark.parametrize("factor, good", [(1.99, True), (2.01, False), (0.51, True), (0.49, False), (-1.0, False)])
@@ -353,3 +372,216 @@ def test_held_missing_table_fails(case, capsys, path):
     status, output = run(case, capsys)
     assert status == 1
     assert output.out == ""
+
+
+# pair
+
+def pair_netlist(tmp_path, monkeypatch, change):
+    path = tmp_path / "ex_pair.spice"
+    with open(os.path.join(PAIR_CASE, "ex_pair.spice")) as handle:
+        path.write_text(change(handle.read()))
+    monkeypatch.setattr(crosscheck, "PAIR_NETLIST", str(path))
+
+
+def scaled_pair_output(monkeypatch, probes=1.0, gate=1.0):
+    """The stored run with the op capacitances or the gate figure multiplied."""
+    with open(PAIR_FULL) as handle:
+        output = handle.read()
+    output = re.sub(r"(?m)^(@m\S+ = )(\S+)$", lambda match: match[1] + repr(float(match[2]) * probes), output)
+    output = re.sub(r"(?m)^(c_ga_ff = )(\S+)$", lambda match: match[1] + repr(float(match[2]) * gate), output)
+    monkeypatch.setattr(crosscheck, "pair_simulate", lambda cell, folder, kit, probes=(): output if kit else SIMULATE(cell, folder, kit, probes))
+
+
+def test_pair_netlist_of_the_case():
+    lines, capacitors, devices = crosscheck.pair_netlist(crosscheck.PAIR_NETLIST)
+    assert [name for name, _, nodes in devices if nodes[1] == "ga"] == ["x1", "x4", "x5", "x8"]
+    assert len(devices) == 10
+    # Cw0, Cw4, Cw5 and Cw6 touch ga
+    assert crosscheck.pair_wiring(capacitors) == pytest.approx((0.412 + 0.0215 + 2.61 + 0.227) * 1e-15)
+    assert not any(line.lower().startswith("x") for line in lines)
+
+
+def test_pair_wiring_counts_capacitance_to_ground():
+    assert crosscheck.pair_wiring([("ga", "0", 1e-15), ("gb", "ga", 2e-15), ("da", "vss", 4e-15)]) == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("factor, good", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False), (2.0, False), (-1.0, False)])
+def test_pair_wiring_bounds(case, capsys, monkeypatch, factor, good):
+    # the wiring-only run measures exactly the case's capacitors, so the hand sum is scaled
+    real = crosscheck.pair_wiring
+    monkeypatch.setattr(crosscheck, "pair_wiring", lambda capacitors: real(capacitors) / factor)
+    status, output = run(case, capsys)
+    assert (status == 0) == good
+    assert verdict(output.out, "ex_pair ga without") == ("agrees" if good else "differs")
+    assert verdict(output.out, "ex_pair ga transistor") == "agrees"
+
+
+@pytest.mark.parametrize("factor, good", [(1.049, True), (1.051, False), (0.951, True), (0.949, False), (2.0, False), (-1.0, False)])
+def test_pair_device_bounds(case, capsys, monkeypatch, factor, good):
+    # the case's transistor part is 22.49585 - 3.2705 fF against 19.22727 fF of op capacitances
+    scaled_pair_output(monkeypatch, probes=(22.49585 - 3.2705) / 19.22727 / factor)
+    status, output = run(case, capsys)
+    assert (status == 0) == good
+    assert verdict(output.out, "ex_pair ga transistor") == ("agrees" if good else "differs")
+    assert verdict(output.out, "ex_pair ga without") == "agrees"
+
+
+def test_pair_gate_of_wrong_sign(case, capsys, monkeypatch):
+    scaled_pair_output(monkeypatch, gate=-1.0)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert verdict(output.out, "ex_pair ga transistor") == "differs"
+
+
+def test_pair_zero_op_capacitance_is_no_agreement(case, capsys, monkeypatch):
+    scaled_pair_output(monkeypatch, probes=0.0)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert verdict(output.out, "ex_pair ga transistor") == "differs"
+    assert "not both positive" in output.out
+
+
+def test_pair_missing_netlist_fails(case, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(crosscheck, "PAIR_NETLIST", str(tmp_path / "none.spice"))
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("Cw5 ga vss 2.61e-15", "Cw5 ga vss abc"), "not a number"),
+    (lambda text: text.replace("Cw5 ga vss 2.61e-15", "Cw5 ga vss inf"), "not a number"),
+    (lambda text: text.replace("Rfloat0 loose 0 1e15", "Rfloat0 loose 0 x"), "not a number"),
+    (lambda text: text.replace("ga gb sa sb vss", "ga gb sa sb"), "ports"),
+    (lambda text: text.replace(".ends ex_pair", ""), "no complete subcircuit"),
+    (lambda text: text.replace(".subckt ex_pair", ".subckt ex_pairs"), "no complete subcircuit"),
+    (lambda text: text.replace(" ga da vss", " gb da vss"), "no transistor"),
+    (lambda text: text.replace("Cw6 ga sa", "Cw6 ga loose"), "not a port"),
+    (lambda text: text.replace("Cw12 loose vss 0.05e-15", "D0 loose vss sky130_fd_pr__diode_pw2nd_05v5 area=1"), "neither"),
+])
+def test_pair_garbled_netlist_fails(case, capsys, monkeypatch, tmp_path, change, message):
+    pair_netlist(tmp_path, monkeypatch, change)
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+    assert message in output.err
+
+
+def test_pair_node_without_wiring_fails(case, capsys, monkeypatch, tmp_path):
+    # the bench finds no capacitance at gb once the transistors are out
+    pair_netlist(tmp_path, monkeypatch, lambda text: re.sub(r"(?m)^Cw[2478] .*\n", "", text))
+    status, output = run(case, capsys)
+    assert status == 1
+    assert output.out == ""
+    assert "ngspice failed" in output.err
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("c_ga_ff = ", "c_ga = "),
+    lambda text: text.replace("c_ga_ff = 2.2495849370e+01", "c_ga_ff = nan"),
+    lambda text: re.sub(r"(?m)^@m\.xdut\.x5\.\S+\[cgso\].*\n", "", text),
+    lambda text: text + "c_ga_ff = 2.2495849370e+01\n",
+])
+def test_pair_output_garbled_or_lacking_a_value_fails(case, capsys, monkeypatch, change):
+    with open(PAIR_FULL) as handle:
+        output = change(handle.read())
+    monkeypatch.setattr(crosscheck, "pair_simulate", lambda cell, folder, kit, probes=(): output if kit else SIMULATE(cell, folder, kit, probes))
+    status, result = run(case, capsys)
+    assert status == 1
+    assert result.out == ""
+
+
+def test_pair_run_without_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ValueError, match="PDK_ROOT"):
+        SIMULATE([], str(tmp_path), True)
+
+
+def test_pair_models_of_an_unknown_section_fail():
+    with pytest.raises(ValueError, match="no section nokit"):
+        crosscheck.pair_models("nokit")
+
+
+def test_pair_run_matches_the_case(monkeypatch, tmp_path):
+    # real ngspice runs of benches/pair.sp on the case, with the kit and on the wiring alone
+    monkeypatch.setattr(crosscheck, "pair_simulate", SIMULATE)
+    results = crosscheck.pair_checks()
+    assert [good for good, _ in results] == [True, True]
+    assert "3.271 against 3.27" in results[0][1]
+    assert "19.23 against 19.23, ratio 0.9999" in results[1][1]
+    assert (tmp_path / "pair_run" / "full.log").exists()
+
+
+DECISION_LOG = os.path.join("decision", "tt", "run.log")
+
+
+def test_comparator_wiring_of_the_case():
+    assert crosscheck.comparator_wiring(os.path.join(CASE, "comparator.spice")) == pytest.approx(3e-15)
+
+
+def decision_expected(case):
+    values = crosscheck.records.sizing(str(case / "values.tcl"))
+    log = case / DECISION_LOG
+    measured = crosscheck.printed(str(log), "latch_rise_ns")
+    good, text = crosscheck.decision_latch(str(case), values)
+    ratio = float(re.search(r"ratio (\S+)$", text)[1])
+    return measured / ratio
+
+
+@pytest.mark.parametrize("factor, good", [(1.95, True), (2.05, False), (0.52, True), (0.48, False)])
+def test_decision_bounds(case, capsys, factor, good):
+    expected = decision_expected(case)
+    log = case / DECISION_LOG
+    log.write_text(log.read_text().replace("latch_rise_ns = 3.0000000000e-01", f"latch_rise_ns = {expected * factor:.10e}"))
+    status = crosscheck.main(["crosscheck.py", str(case), str(case / "values.tcl")])
+    output = capsys.readouterr()
+    assert status == (0 if good else 1)
+    assert output.out.splitlines()[-1] == ("10 passed, 0 failed" if good else "9 passed, 1 failed")
+
+
+def test_decision_hand_figure(case):
+    # 2 x 8.61 fF x 0.74 V / 103.3 uA = 123.4 ps; 427.8 uS x 7.03 mV x 123.4 ps / 8.61 fF = 43.1 mV;
+    # 29.2 ps x (10 fF + 2 fF) / 10 fF x ln(0.9 V / 43.1 mV) = 106.5 ps
+    assert decision_expected(case) == pytest.approx(0.2299, rel=0.002)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "0 lines of latch_rise_ns"),
+    ("latch_rise_ns = 3e-01\nlatch_rise_ns = 3e-01\n", "2 lines of latch_rise_ns"),
+    ("latch_rise_ns = three\n", "is not a number"),
+])
+def test_decision_garbled_log_fails(case, capsys, text, message):
+    (case / DECISION_LOG).write_text(text)
+    assert crosscheck.main(["crosscheck.py", str(case), str(case / "values.tcl")]) == 1
+    output = capsys.readouterr()
+    assert message in output.err
+    assert "passed" not in output.out
+
+
+def test_decision_missing_log_fails(case, capsys):
+    os.remove(case / DECISION_LOG)
+    assert crosscheck.main(["crosscheck.py", str(case), str(case / "values.tcl")]) == 1
+    assert "passed" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("C0 dn", "C0 dx").replace("C1 dn", "C1 dx").replace("C2 vinp dn", "C2 vinp dx"), "no capacitor touches dn"),
+    (lambda text: text.replace(".subckt comparator", ".subckt other"), "has no subcircuit comparator"),
+    (lambda text: text.replace("1.5f", "1.5q"), "is not a number"),
+])
+def test_decision_bad_netlist_fails(case, capsys, monkeypatch, tmp_path, change, message):
+    with open(os.path.join(CASE, "comparator.spice")) as handle:
+        text = change(handle.read())
+    path = tmp_path / "comparator.spice"
+    path.write_text(text)
+    monkeypatch.setattr(crosscheck, "DECISION_NETLIST", str(path))
+    assert crosscheck.main(["crosscheck.py", str(case), str(case / "values.tcl")]) == 1
+    output = capsys.readouterr()
+    assert message in output.err
+    assert "passed" not in output.out
+
+
+def test_decision_missing_netlist_fails(case, capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(crosscheck, "DECISION_NETLIST", str(tmp_path / "none.spice"))
+    assert crosscheck.main(["crosscheck.py", str(case), str(case / "values.tcl")]) == 1
+    assert "passed" not in capsys.readouterr().out

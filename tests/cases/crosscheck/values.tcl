@@ -10,3 +10,9 @@ set sizing(c_comparator_ff) 20
 set sizing(th_dummy_p_w) 20.64
 set sizing(th_dummy_p_l) 0.35
 set sizing(c_range_pf) 0
+set sizing(cmp_c_dn_tt_ff) 5.61
+set sizing(cmp_vth_tt_v) 0.740
+set sizing(cmp_tail_tt_ua) 103.3
+set sizing(cmp_gm_tt_us) 427.8
+set sizing(cmp_tau_tt_ps) 29.2
+set sizing(cmp_c_lp_tt_ff) 10.0
