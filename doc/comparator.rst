@@ -61,14 +61,15 @@ offset of its own to the latch. A substrate guard ring surrounds the block and i
 of every NMOS pair and to the rows' ground rail.
 
 The block is 71.2 um by 16.4 um (1165.9 um2). It is clean in Magic's DRC and in netgen's LVS against
-cells/comparator.spice, and extracts with 28 devices (``signoff run signoff/sar8.toml``). The
+cells/comparator.spice (``signoff run signoff/sar8.toml``). The extracted netlist holds 46
+transistors: 16 in the pairs, 14 dummies and 16 in the kit cells. The
 wiring capacitance of the inner nets, summed over the coupling to every other net in the same
 extraction, is:
 
 =========  ==============  =========
-Nets       Wiring (fF)     Other side
+Nets       Wiring (fF)     Difference
 =========  ==============  =========
-dn, dp     10.79, 10.89    0.9 %
+dn, dp     10.79, 10.89    0.8 %
 lp, ln     20.21, 20.38    0.8 %
 =========  ==============  =========
 
@@ -93,15 +94,16 @@ sizing, Comparator).
 =======  ============  ============  =========  =========  ==========
 Corner   Latch, rise   Latch, fall   SR, rise   SR, fall   decide_ns
 =======  ============  ============  =========  =========  ==========
-tt       0.822         0.816         0.285      0.277      1.107
-ss_cold  1.031         1.027         0.391      0.395      1.422
-ss_hot   0.892         0.886         0.350      0.340      1.242
-ff_cold  0.765         0.763         0.228      0.240      0.993
-ff_hot   0.682         0.680         0.239      0.237      0.921
+tt       0.822         0.808         0.285      0.288      1.107
+ss_cold  1.028         1.009         0.394      0.396      1.422
+ss_hot   0.911         0.893         0.331      0.333      1.242
+ff_cold  0.749         0.740         0.244      0.247      0.993
+ff_hot   0.681         0.670         0.241      0.244      0.921
 =======  ============  ============  =========  =========  ==========
 
-All in ns, from ``signoff run signoff/sar8.toml`` on the extracted cell. On the schematic the
-decision takes 0.35 ns to 0.48 ns over the corners. The extracted latch is slower by the wiring of
+All in ns, from ``signoff run signoff/sar8.toml`` on the extracted cell. On the schematic
+(``signoff sim signoff/sar8.toml decision --schematic``) the decision takes 0.35 ns (ff_hot) to
+0.48 ns (ss_cold). The extracted latch is slower by the wiring of
 lp, ln, dn and dp, which doubles the load of the latch (C_lp is 9.63 fF of devices at tt against 20.2
 fF of wiring).
 
@@ -216,7 +218,21 @@ tests/test_noise.py runs the check on the tt schematic and requires both ratios 
 figures below are from ``python3 benches/noise.py --crosscheck`` with the header and extracted
 netlist that signoff wrote for each corner.
 
-CROSSCHECK
+=======  ===========  ===============  ===============  ==============  ============
+Corner   S, nV/√Hz    .noise, mV rms   Transient, mV    Variance ratio  Source ratio
+=======  ===========  ===============  ===============  ==============  ============
+tt       12.56        2.090            2.009            0.924           1.016
+ss_cold  10.81        1.799            1.727            0.922           1.016
+ss_hot   16.93        2.144            2.058            0.922           1.016
+ff_cold  9.61         2.105            2.022            0.923           1.016
+ff_hot   15.30        2.426            2.335            0.927           1.016
+=======  ===========  ===============  ===============  ==============  ============
+
+On the extracted netlists the transient's output variance is 7 % to 8 % below that of .noise, close
+to the 10 % that the test allows on the schematic. Two causes lower it, and neither is separated
+here: the held source is 2 % to 12.5 % below S over the upper half of the band, and S is a power
+mean of an input-referred density that is not flat over the band, while the transient weights it by
+the preamplifier's gain at each frequency.
 
 The source ratio is the same at every corner because every corner draws the same samples.
 
@@ -225,7 +241,19 @@ Results
 
 The short form on the extracted cell, from ``signoff run signoff/sar8.toml``. The LSB is 9.375 mV.
 
-RESULTS
+=======  =========  ========  ==========  ==========  =========  ==========  ===========  ============
+Corner   sigma_lsb  sigma_mv  density_nv  offset_lsb  decisions  unresolved  integr., ps  expected_lsb
+=======  =========  ========  ==========  ==========  =========  ==========  ===========  ============
+tt       0.0476     0.447     12.56       0.031       1000       0           396.1        0.0476
+ss_cold  0.0382     0.358     10.81       0.027       999        1           502.3        0.0364
+ss_hot   0.0576     0.540     16.93       0.041       1000       0           471.4        0.0588
+ff_cold  0.0407     0.381     9.61        0.022       1000       0           338.2        0.0394
+ff_hot   0.0655     0.614     15.30       0.044       1000       0           337.7        0.0628
+=======  =========  ========  ==========  ==========  =========  ==========  ===========  ============
+
+offset_lsb is the fitted threshold of the extracted cell without mismatch, the systematic offset of
+its wiring. expected_lsb is S / sqrt(2 T) with the measured integration time T, which the fitted
+sigma follows within the fit's standard error.
 
 Every figure is below 0.07 LSB, under a third of the 0.25 LSB row. The 0.04 LSB to 0.07 LSB are
 close to the hand estimate of the sampling network sizing (Comparator), 0.043 LSB to 0.072 LSB. The
