@@ -176,6 +176,7 @@ namespace eval sinter {
         via1 {size 0.26 below {m1 0.03} above {m2 0.03}}
         via2 {size 0.28 below {m2 0.045} above {m3 0.025}}
         via3 {size 0.32 below {m3 0.03} above {m4 0.005}}
+        via4 {size 1.18 below {} above {m5 0.12}}
     }
 }
 

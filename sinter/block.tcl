@@ -1,5 +1,5 @@
 namespace eval sinter {
-    variable blocks {th th_nodummy comparator}
+    variable blocks {th th_nodummy comparator cdac}
     # the sizing keys that each block's recipe reads
     variable blockkeys {
         trackhold {th_n_dev th_p_dev th_fingers th_s1_n_w th_s1_n_l th_s1_p_w th_s1_p_l th_s2_n_w th_s2_n_l
@@ -7,6 +7,7 @@ namespace eval sinter {
         comparator {cmp_in_dev cmp_in_w cmp_in_l cmp_in_fingers cmp_in_pattern cmp_tail_w cmp_tail_l cmp_reset_w
             cmp_reset_l cmp_ltail_w cmp_ltail_l cmp_latch_n_w cmp_latch_p_w cmp_inject_w cmp_latch_l cmp_clkinv
             cmp_buffer cmp_nand}
+        cdac {unit_w unit_l unit_nom_ff c_range_pf}
     }
     variable tapcell sky130_fd_sc_hd__tapvpwrvgnd_1
     # the kit's flow places tap cells 13 um apart, and no run of clock cells between two taps is longer
@@ -22,7 +23,7 @@ proc sinter::block {name args} {
     set call sinter::block
     choice $call block $name $blocks
     set given [options $call [list -sizing [file join $sinter::home sizing values.tcl]] $args]
-    set recipe [expr {$name eq "comparator" ? "comparator" : "trackhold"}]
+    set recipe [dict get {th trackhold th_nodummy trackhold comparator comparator cdac cdac} $name]
     set values [sizes $call [dict get $given -sizing] [dict get $sinter::blockkeys $recipe]]
     if {[exists $name]} {
         if {![info exists drawn($name)] || $drawn($name) ne $values} {
@@ -31,7 +32,9 @@ proc sinter::block {name args} {
         return $name
     }
     drawing {
-        if {$recipe eq "comparator"} {
+        if {$recipe eq "cdac"} {
+            cdac $name $values [dict get $given -sizing]
+        } elseif {$recipe eq "comparator"} {
             comparator $name $values
         } else {
             trackhold $name $values [expr {$name eq "th"}]
@@ -519,4 +522,15 @@ proc sinter::trackhold {cell values dummy} {
         pin $cell $name {*}[lindex $place 0]
     }
     return $cell
+}
+
+# Both arrays in one ring and shield, each with the sizing's range capacitor in whole units.
+proc sinter::cdac {name values sizing} {
+    set arrays [cappair -dev cap_mim_m3_1 -bits 8 -pattern centroid -dummies 1 -shield m2 \
+        -range [rangeunits $values] -sizing $sizing]
+    set ports [list topx topy]
+    foreach prefix {x y} {
+        lappend ports {*}[lmap line [capports 8] {expr {"$prefix$line"}}]
+    }
+    expose $arrays $name [concat $ports vss]
 }

@@ -67,7 +67,21 @@ proc build_cells {} {
         lappend tops [sinter::expose [{*}$call] $name [list in out $rail]]
     }
 
-    lappend tops [sinter::block th] [sinter::block th_nodummy] [sinter::block comparator]
+    lappend tops [sinter::expose [sinter::caparray -dev cap_mim_m3_1 -bits 8 -pattern centroid -dummies 1 -shield m2] \
+        ex_caparray [concat top [sinter::capports 8] vss]]
+    foreach {name bits call} {
+        caparray_small 4 {sinter::caparray -dev cap_mim_m3_1 -bits 4}
+        caparray_fewest 3 {sinter::caparray -dev cap_mim_m3_1 -bits 3 -dummies 2}
+        caparray_most 10 {sinter::caparray -dev cap_mim_m3_1 -bits 10}
+        caparray_linear 4 {sinter::caparray -dev sky130_fd_pr__cap_mim_m3_1 -bits 4 -pattern linear}
+        caparray_bare 4 {sinter::caparray -dev cap_mim_m3_1 -bits 4 -dummies 0 -shield none}
+        caparray_range 4 {sinter::caparray -dev cap_mim_m3_1 -bits 4 -range 20}
+        caparray_noshield 5 {sinter::caparray -dev cap_mim_m3_1 -bits 5 -dummies 2 -shield none -range 24}
+    } {
+        lappend tops [sinter::expose [{*}$call] $name [concat top [sinter::capports $bits] vss]]
+    }
+
+    lappend tops [sinter::block th] [sinter::block th_nodummy] [sinter::block comparator] [sinter::block cdac]
 
     file mkdir build/mag build/gds
     foreach cell [cellname list allcells] {
