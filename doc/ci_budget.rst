@@ -8,48 +8,45 @@ clone and updates this table.
 Measured run
 ------------
 
-The run below is the state after the th redesign (full-scale rule, range capacitor, attempt6 of
-the switch), measured step by step in a clean clone with ``taskset -c 0,1``, JOBS=2 and an empty
-HOME (``/usr/bin/time`` on each command of tests/run.sh, run one by one in that clone).
+The run below is the state after the comparator (pair and mirror primitives, comparator cell,
+decision and noise benches, tail fault), measured in a clean clone with ``taskset -c 2,3``, JOBS=2
+and an empty HOME, each command of tests/run.sh run one by one under ``/usr/bin/time``.
 
 =====================================================  ==========  ===========
 Step                                                   Wall (s)    CPU (s)
 =====================================================  ==========  ===========
-tests/sizing.test                                      0.8         0.8
-pytest (bench scripts, clock order, cross-checks)      6.2         6.1
-tests/primitives.test in Magic                         1.2         1.2
-make sizing (eight attempts)                           92.3        159.0
-make adc (Magic, 17 cells)                             1.2         1.1
+tests/sizing.test                                      2.1         1.8
+pytest (bench scripts, clock order, cross-checks)      17.9        17.9
+tests/primitives.test in Magic                         2.1         2.0
+make sizing (eight attempts and the comparator)        247.9       381.4
+make adc (Magic, 33 cells)                             2.1         2.1
 make benches                                           0.0         0.0
 tests/cellsizes.test                                   0.0         0.0
-signoff lock                                           0.8         0.8
-signoff run signoff/sinter.toml -j 2                   8.8         16.1
-signoff run signoff/sar8.toml -j 2                     229.2       422.3
-benches/crosscheck.py (one ngspice op run)             5.7         5.8
+signoff lock                                           0.6         0.7
+signoff run signoff/sinter.toml -j 2                   22.1        42.2
+signoff run signoff/sar8.toml -j 2                     625.3       1221.3
+benches/crosscheck.py (one ngspice op run)             7.1         7.2
 =====================================================  ==========  ===========
 
-The whole ``bash .ci/run`` in the same clone under ``taskset -c 0,1`` took 5 min 5 s of wall
-time and 8.9 CPU minutes (user and system time of the run as a whole), with the packages already
-installed; the steps above add up to 10.2 CPU minutes. The sizing grew by 23 CPU seconds with
-the four further attempts of the redesign.
+The whole ``bash .ci/run`` in a second clean clone of the same commit, run at the same time under
+``taskset -c 0,1``, took 15 min 29 s of wall time and 27.9 CPU minutes, with the packages already
+installed, and ended with 593 passed, 0 failed. The steps above add up to 27.9 CPU minutes too. The
+sizing grew by 222 CPU seconds with the comparator's sizing decks.
 
-The th benches were timed on their own in the same clone with ``taskset -c 0,1 signoff sim
-signoff/sar8.toml BENCH -j 2`` (all five corners, extraction included), and the tgate bench with
-``signoff sim signoff/sinter.toml tgate -j 2`` (three corners).
+The benches were timed from their run folders in the same sar8 run (the time from the first to the
+last file of each corner's folder, one ngspice run at a time on each core).
 
 =========  ============================================  ===========
 Bench      Simulated per corner                          CPU (s)
 =========  ============================================  ===========
-pedestal   5 levels x 8 ns, th and th_nodummy            49.6
-tracking   16.5 us                                       91.2
-droop      2 x 346 ns, th and a held reference th        40.0
-held       2 x 16.5 us (-1 dBFS and 0 dBFS)              158.5
-plate      37 AC points, th and the stand-in alone       8.5
-tgate      3.1 ns, ex_tgate and ex_tgate_nodummy         2.2
+noise      static .noise, 2 clocked runs (1000 cycles)   121 to 147
+decision   3 cycles of the extracted comparator          14 to 17
 =========  ============================================  ===========
 
-The skew bench (25 ns) is not part of the CI run, because no row reads it. The dummy_deleted
-fault rebuilds the cells and reruns the pedestal bench at every corner inside the sar8 run.
+The th benches (pedestal, tracking, droop, held, plate) and the tgate bench are timed as before:
+about 350 CPU seconds per corner together. The skew bench (25 ns) is not part of the CI run,
+because no row reads it. The dummy_deleted and tail_halved faults together take 40 s of wall time
+in the sar8 run.
 
 Allocation
 ----------
@@ -61,15 +58,18 @@ build, DRC, LVS and extraction of all cells                            15 min   
 th benches: pedestal, tracking, droop, held, plate                     5 min        5.8 min
 fft, 5 corners x 33 conversions                                        45 min       not built
 timing (8 conversions at ss_hot), carries and end codes at ff_hot      20 min       not built
-noise, decision, reset, linearity (40 samples)                         10 min       not built
-faults, each rerunning one check on its smallest cell                  5 min        0.8 min
-sizing and own tests (not in the original allocation)                  taken from   2.9 min
+noise, decision, reset, linearity (40 samples)                         10 min       12.1 min,
+                                                                                    reset and
+                                                                                    linearity
+                                                                                    not built
+faults, each rerunning one check on its smallest cell                  5 min        1.3 min
+sizing and own tests (not in the original allocation)                  taken from   6.8 min
                                                                        the above
 =====================================================================  ===========  ==========
 
-The th benches are 0.8 CPU minutes over their share, while the whole run uses about 10 of its
-100 minutes. Most of the overrun is the -1 dBFS transient that the held bench runs again after
-the tracking bench (the cross-check shows the two records equal at the hold edge), and one
-bench that takes both samples from one transient would save about 1.5 CPU minutes. The
-allocation is the plan's, so it is not changed here, and the overrun waits for the plan's next
-review.
+The noise and decision benches alone use 12.1 CPU minutes of the 10 that this line allocates, and
+the reset bench and the 40 linearity samples are still to come. The noise bench takes 10.9 of
+them, five corners of 1000 clocked decisions on the extracted comparator. The th benches stay 0.8
+CPU minutes over their share, for the reason given with their figures (the -1 dBFS transient runs
+twice). The whole run uses 28 of its 100 minutes. The allocation is the plan's, so it is not
+changed here, and both overruns wait for the plan's next review.

@@ -261,5 +261,5 @@ held source carries 2 % less noise than white noise of density S at 2 GHz, which
 well under 1 % at these integration times. The static bias stands for the whole integration,
 although the input pair starts it with dn and dp at VDD.
 
-The short form takes about 100 s of CPU time per corner on the extracted cell, and the long form
-about ten times as much.
+The short form takes 121 s to 147 s of CPU time per corner on the extracted cell (CI budget,
+Measured run), and the long form about ten times as much.
