@@ -292,12 +292,124 @@ stops with ``sinter::mirror: -ratio must be a:b, two whole numbers from 1 to 32 
 out), got '1-4'``. The cell is named from the device, the unit, the ratio and the dummies, for
 example mirror_p2x1_1to4_d1 for the example call.
 
+Capacitor array
+---------------
+
+``sinter::caparray -dev cap_mim_m3_1 -bits 8 -pattern centroid -dummies 1 -shield m2`` draws one
+binary-weighted array of MIM units for a top-plate-sampling SAR converter. Stage k (k = 1 to
+bits - 1) holds two capacitors of 2^(k-1) units, bh<k>, whose bottom plate starts at vdd, and
+bl<k>, which starts at vss. The terminating units bht and blt bring the array to 2^bits units. The
+unit is read from the sizing (unit_w and unit_l of sizing/values.tcl, 1.3 x 1.3 um), and the same
+unit cell is placed for every unit, range capacitor and dummy. The nets of a unit follow from the
+wiring of the array cell around it.
+
+The unit cell holds the metal3 bottom plate, which encloses the MIM by 0.14 um and grows 0.42 um
+below it to take a via2 that keeps 0.1 um from the MIM (capm.8), the MIM and its contact, a metal4
+patch the size of the MIM and four metal4 half straps, 0.4 um wide, towards the four neighbours.
+Where two neighbours carry the same top plate the array cell joins their straps, so the top plate
+is a mesh of patches and straps. The pitch is the unit width plus 1.5 um across and the unit
+length plus 1.78 um along, because a MIM must keep 1.34 um from the plate of another (capm.11), or
+1.45 um plus 0.42 um for each track past the first where a row needs more tracks.
+
+A met2 shield tied to vss covers the whole array between the plates and the bottom-plate lines. The
+via2 of each bit unit drops through a hole in the shield (0.28 um clear, the wide-metal spacing
+met2.3b) to metal1, and local interconnect takes it to the row's track of its line. The tracks
+(metal1, 0.23 um wide, 0.42 um apart) run under the shield between the holes of two rows, one for
+each line that the row holds, out to the trunks (metal2, 0.32 um wide, 0.6 um apart) beside the
+shield on the left. The trunks cross the bottom side of the ring and end in the line ports. The
+range units and the dummies take their via2 straight onto the shield. A closed substrate tap ring
+encloses array and trunks, and a metal3 bar over its top side, stacked to the ring and the shield
+at every column boundary, takes the metal4 of the top row of dummies. The top plate leaves on
+metal5 from a via4 on a metal4 pad between the two middle units of the highest row of units,
+because a via4 may not lie over a MIM contact.
+
+Each bit unit sees the same metal above its plate, so the wiring that couples the top plate to a
+line grows with the line's units. The exceptions are the units at the edge of the array, which have
+a dummy instead of a unit beside them. In the centroid pattern, the stages too large to share a row
+fill whole rows in point-symmetric pairs from the centre outward, each stage spread over the
+distance from the centre. The other stages of each half (bh or bl) share a pair of rows about the
+centre, the second row the point image of the first with bht in place of bh1. The two outermost
+pairs of whole rows share their rows half and half, so that the top and bottom edges fall on both
+of their lines alike. Every capacitor of two units or more has its centre at the centre of the
+array. The linear pattern fills rows from the bottom in the order of the lines, the bh half first.
+
+With ``-range N``, N more units on the top plate with their bottom plates on vss frame the core, so
+that every bit unit has units of the top plate on all sides. The frame is the smallest that holds
+N, with the cells left over at its four corners drawn as dummies. The dummy rings surround
+everything, and their top plates and bottom plates are tied to vss. With ``-shield none`` the plates
+on vss are joined in metal3 instead, and the bottom-plate tracks lie under the plates only.
+
+=============  ==================================================================
+Port           Function
+=============  ==================================================================
+top            top plate, metal5 above the ring
+bh1 to bh<n>   bottom plate of the stage that starts at vdd, metal2 below the ring
+bl1 to bl<n>   bottom plate of the stage that starts at vss
+bht, blt       terminating units, starting at vdd and at vss
+vss            shield, ring, range capacitor and dummies
+=============  ==================================================================
+
+=========  ===================================  =============  ====================================
+Argument   Meaning                              Default        Accepted
+=========  ===================================  =============  ====================================
+-dev       MIM device                           (required)     cap_mim_m3_1
+-bits      resolution                           (required)     3 to 10
+-pattern   placement of the units               centroid       centroid, linear
+-dummies   rings of dummy units                 1              0 to 2
+-shield    shield under the plates              m2             m2, none
+-range     units of the range capacitor         0              0 to 4096, where the frame's corners
+                                                               take the cells left over alike
+-sizing    file that gives the unit             sizing/        a Tcl file that sets sizing(unit_w)
+                                                values.tcl     and sizing(unit_l), 1.2 um to 10 um
+=========  ===================================  =============  ====================================
+
+A unit under 1.2 um leaves no room for the via4 pad beside the MIM contact. The cell is named from
+the resolution, the pattern, the dummies, the shield, the range and the unit, for example
+caparray_8b_centroid_d1_m2_u1p3x1p3 for the example call, 3944 um2 with 256 units and 68 dummies.
+sinter::cappair takes the same arguments and draws the two arrays of the ADC side by side, the
+second the mirror image of the first, in one ring and one shield (cdac, ADC notes).
+
+Capacitor array bench
+~~~~~~~~~~~~~~~~~~~~~
+
+The caparray bench (benches/caparray.sp) holds the top plate of the extracted ex_caparray at an AC
+ground, drives each line in turn with 1 V of AC at 1 MHz, and takes the line's capacitance to the
+top plate from the imaginary part of the top plate's current. The unit is the sum over all lines
+divided by 256, so the parasitic that each unit carries alike drops out. The figure is the largest
+difference of any line from its weight, in units.
+
+============================  ==================================================================
+Figure                        Meaning
+============================  ==================================================================
+caparray.weight_error_units   largest error of any line against its binary weight (row
+                              caparray_weights, at most 0.05 unit)
+caparray.unit_ff              mean capacitance of a unit to the top plate, fF
+caparray.error_<line>         error of each line, in units
+============================  ==================================================================
+
+Measured by ``signoff run signoff/sinter.toml -j 2`` on the extracted cell:
+
+=======  =========  ========  ========  ========  ========  ================
+Corner   unit (fF)  bh7       bl7       bh6       bl6       weight error
+=======  =========  ========  ========  ========  ========  ================
+tt       4.552      -0.0099   -0.0108   +0.0056   +0.0058   0.0108
+ss_hot   5.670      -0.0079   -0.0087   +0.0045   +0.0047   0.0087
+ff_cold  3.615      -0.0124   -0.0136   +0.0070   +0.0073   0.0136
+=======  =========  ========  ========  ========  ========  ================
+
+The kit's model gives 4.205 fF for the MIM of a unit at tt, and the mesh and straps over the plate
+margin add 0.35 fF to every unit. A unit at the edge misses about 0.0013 unit (tt) of that coupling
+on the side of its dummy. With the outermost pair of rows on bl7 alone, as the pattern first had
+it, bl7 lost 0.0315 unit at tt and 0.0397 unit at ff_cold (``signoff sim signoff/sinter.toml
+caparray`` on that layout), against 0.0108 and 0.0136 now.
+
 Parameter corners
 -----------------
 
 Besides the examples, a fixed list of calls is built as cells by sinter/build.tcl and judged by
 signoff in DRC and LVS (signoff/sinter.toml), each against a hand-written schematic in cells/ whose
-first line names the call. The first three calls drew cells that failed Magic's DRC until the
+first line names the call. The schematics of the arrays are typed out by cells/arrays.tcl, one MIM
+instance a unit, and say so in their first line. The first three calls drew cells that failed Magic's DRC until the
 device shapes were read back in Magic's internal units.
 
 =======================  ==========================================  ==============================
@@ -368,6 +480,20 @@ mirror_widest            ``sinter::mirror -dev pfet_01v8 -ratio 1:2  widest unit
                          -w 24 -ring n``
 mirror_long              ``sinter::mirror -dev nfet_01v8 -ratio 2:1  longest gate, more units of in
                          -w 1 -l 29 -dummies 4``                     than of out, most dummies
+ex_caparray              ``sinter::caparray -dev cap_mim_m3_1        example, for the caparray
+                         -bits 8 -pattern centroid -dummies 1        bench
+                         -shield m2``
+caparray_small           ``sinter::caparray -dev cap_mim_m3_1        the small call, defaults
+                         -bits 4``
+caparray_fewest          ``... -bits 3 -dummies 2``                  fewest bits, most dummies
+caparray_most            ``... -bits 10``                            most bits (1024 units)
+caparray_linear          ``sinter::caparray -dev                     linear pattern, the kit's
+                         sky130_fd_pr__cap_mim_m3_1 -bits 4          full device name
+                         -pattern linear``
+caparray_bare            ``... -bits 4 -dummies 0 -shield none``     no dummies, no shield
+caparray_range           ``... -bits 4 -range 20``                   range frame without spare cells
+caparray_noshield        ``... -bits 5 -dummies 2 -shield none       odd bits, range frame with
+                         -range 24``                                 corner dummies, no shield
 =======================  ==========================================  ==============================
 
 The n ring cells are listed with ``joined = ["vdd"]``, because their ring is a piece of vdd of its

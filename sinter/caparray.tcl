@@ -177,6 +177,20 @@ proc sinter::cappattern {pattern bits} {
         lset grid [expr {$centre - 2 - $index}] [lrepeat $columns $line]
         lset grid [expr {$centre + 1 + $index}] [lrepeat $columns $line]
     }
+
+    # the two outermost pairs share their rows half and half, so that the edge of the array, where
+    # a unit has a dummy beside it, falls on both of their lines alike
+    if {$pairs >= 2 && [lindex $order end] ne [lindex $order end-1]} {
+        set outer [lindex $order end]
+        set inner [lindex $order end-1]
+        set half [expr {$columns / 2}]
+        set first [concat [lrepeat $half $outer] [lrepeat $half $inner]]
+        set second [concat [lrepeat $half $inner] [lrepeat $half $outer]]
+        lset grid 0 $first
+        lset grid end [lreverse $first]
+        lset grid 1 $second
+        lset grid end-1 [lreverse $second]
+    }
     return $grid
 }
 
