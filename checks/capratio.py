@@ -268,6 +268,10 @@ def deck(cell, found, units):
     for side in found:
         lines += integrator(f"q{side.top}", f"vp{cell.ports.index(side.top)}")
     reads = {(side.top, port): (f"q{side.top}", slot) for slot, (side, port) in enumerate(order)}
+    for side in found:
+        for other in found:
+            if other is not side:
+                reads[other.top, side.top] = (f"q{other.top}", slot_of[side.top])
 
     # one unit of each size, in the slot after the array's
     slots = len(order)
@@ -419,7 +423,7 @@ def crosscheck(cell, result, unit_value):
     return rows, failures
 
 
-def report(path, results):
+def report(path, results, charges):
     lines = [REPORT_TITLE]
     for result in results:
         side = result.side
@@ -427,6 +431,9 @@ def report(path, results):
             lines.append(f"set cdac({side.prefix}{line}_ff) {result.line[line] * 1e15:.4g}")
         lines.append(f"set cdac({side.top}_total_ff) {result.total * 1e15:.4g}")
         lines.append(f"set cdac({side.prefix + '_' if side.prefix else ''}unit_ff) {result.unit * 1e15:.4g}")
+    if len(results) == 2:
+        first, second = (result.side.top for result in results)
+        lines.append(f"set cdac({first}_{second}_ff) {charges[second, first] / STEP * 1e15:.4g}")
     folder = os.path.dirname(path)
     if folder:
         os.makedirs(folder, exist_ok=True)
@@ -460,7 +467,7 @@ def check(netlist, folder, cross, report_path):
     if report_path and any(side.missing for side in found):
         print(f"no report written to {report_path}, because lines are missing")
     elif report_path:
-        report(report_path, results)
+        report(report_path, results, charges)
         print(f"report written to {report_path}")
     return failures
 

@@ -158,7 +158,7 @@ proc sizer::measure_attempt {folder corners results conductance loads name desig
     return [dict create design $design full_scale $full_scale range $range loads $plate_loads ron $ron \
         capacitance $capacitance tau $tau well $well tau_max $tau_max transient $transient hold $table ops $ops \
         fullscale_sweeps $sweeps fullscale_drift $drift fullscale_table $scales droop_low $droop_low \
-        droop_high $droop_high inl $inl inner $inner checks $checks met $met lsb $lsb]
+        droop_high $droop_high inl $inl inner $inner checks $checks met $met lsb $lsb plate $sweeps_ac]
 }
 
 # the attempt that meets every rule with the least plate INL at its worst corner

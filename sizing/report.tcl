@@ -270,6 +270,7 @@ proc sizer::document {results verdicts} {
     append text "\n"
 
     append text [full_scale_text $results]
+    append text [extracted_text $results]
     append text [attempts_text $results]
 
     append text "Process figures\n---------------\n\n"

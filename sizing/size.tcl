@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {kit rules spice steps attempts comparator report} {
+foreach part {kit rules spice steps attempts comparator extracted report} {
     source [file join $here $part.tcl]
 }
 
@@ -10,9 +10,9 @@ namespace eval sizer {
 proc sizer::options {arguments} {
     variable root
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}]
-    set options [dict create -pdk $pdk -kit sky130A -out "" -run ""]
+    set options [dict create -pdk $pdk -kit sky130A -out "" -run "" -extracted [file join $root sizing cdac_extracted.tcl]]
     if {[llength $arguments] % 2} {
-        error "usage: tclsh sizing/size.tcl ?-pdk PATH? ?-kit NAME? ?-out DIR? ?-run DIR?"
+        error "usage: tclsh sizing/size.tcl ?-pdk PATH? ?-kit NAME? ?-out DIR? ?-run DIR? ?-extracted FILE?"
     }
     foreach {key value} $arguments {
         if {![dict exists $options $key]} {
@@ -51,6 +51,7 @@ proc sizer::main {arguments} {
 
     # converter figures
     set results [dict create kit [dict get $options -kit]]
+    dict set results extracted [read_extracted [dict get $options -extracted]]
     set track 125e-9
     set hold 320e-9
     set early 20.8e-9
@@ -115,7 +116,7 @@ proc sizer::main {arguments} {
     set amplitude [amplitude -1.0]
     set largest_step [expr {2 * $full_scale}]
     foreach key {design full_scale range loads ron capacitance tau transient hold tau_max fullscale_sweeps fullscale_drift
-            fullscale_table droop_low droop_high inl inner} {
+            fullscale_table droop_low droop_high inl inner plate} {
         dict set results $key [dict get $outcome $key]
     }
     dict set results lsb $lsb

@@ -74,6 +74,8 @@ pysuite pytest python3 -m pytest -p no:cacheprovider tests
 suite primitives sh -c "$magic_batch < tests/primitives.test"
 step sizing_run make sizing
 step adc make adc
+step cdac_extract signoff extract signoff/sar8.toml cdac
+step capratio python3 checks/capratio.py build/extracted/cdac.spice --crosscheck --report build/capratio/cdac_extracted.tcl
 step benches make benches
 suite cellsizes tclsh tests/cellsizes.test
 step lock signoff lock

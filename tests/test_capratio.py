@@ -103,13 +103,14 @@ def test_report(tmp_path, check):
     expected = []
     for side in "xy":
         expected += [f"{side}{line}_ff" for line in names(7)] + [f"top{side}_total_ff", f"{side}_unit_ff"]
-    assert keys == expected
+    assert keys == expected + ["topx_topy_ff"]
     values = dict(re.fullmatch(r"set cdac\((\w+)\) (\S+)", line).groups() for line in lines[1:])
     assert values["xbh7_ff"] == "269.2"
     assert values["yblt_ff"] == "4.205"
     # 356 units, 12.5 fF and 0.3 fF to the other top plate, and 0.0421 fF to xbh7
     assert values["topx_total_ff"] == f"{356 * 4.205 + 12.5 + 0.3 + 0.0421:.4g}"
     assert values["x_unit_ff"] == f"{(256 * 4.205 + 0.0421) / 256:.4g}"
+    assert values["topx_topy_ff"] == "0.3"
 
 
 def test_report_of_single_side(tmp_path, check):
