@@ -1,5 +1,3 @@
 The project's own layout checks: the ring query (rings.tcl) and the capacitor-ratio check (capratio). The capacitor-ratio check is not built yet.
 
-rings.tcl runs in Magic on the .mag files that `make adc` writes to build/mag, and walks each named cell down to every pair, mirror and capacitor array. It requires that their devices (transistor diffusion, or the MIM shapes of an array) lie in a hole of a closed tap ring of the right type, found by an exact flood fill over the ring's rectangles, that every pair and mirror has a dummy at each end of its row, and that every array fills a regular grid whose outer ring holds only dummies. It prints one line for each instance checked or failed and ends with `N passed, N failed`, for example:
-
-    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/rings.tcl ex_pair comparator
+rings.tcl is a Magic query that walks each named cell of build/mag down to every pair, mirror and capacitor array, and requires a closed tap ring of the right type around their devices, a dummy at each end of every row and a full dummy ring around every array. It is run from the project root as `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc checks/rings.tcl CELL ...`, and it ends with `N passed, N failed` and exits with 1 on any failure.
