@@ -72,8 +72,11 @@ step() {
 suite sizing tclsh tests/sizing.test
 pysuite pytest python3 -m pytest -p no:cacheprovider tests
 suite primitives sh -c "$magic_batch < tests/primitives.test"
+suite rings_test sh -c "$magic_batch < tests/rings.test"
 step sizing_run make sizing
 step adc make adc
+ring_cells=$(python3 -c 'import sys, tomllib; print(*(cell for name in sys.argv[1:] for cell in tomllib.load(open(name, "rb"))["library"]["cells"]))' signoff/sinter.toml signoff/sar8.toml)
+suite rings sh -c "$magic_batch checks/rings.tcl $ring_cells"
 step benches make benches
 suite cellsizes tclsh tests/cellsizes.test
 step lock signoff lock
