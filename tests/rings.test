@@ -252,14 +252,43 @@ FAIL pair_n_absent: no file build/tests/rings/missing/pair_n_absent.mag
 rings: 2 failures
 0 passed, 2 failed}
 
-test garbled {a rectangle that is no number, and a device file cut short} -body {
-    case garbled pair_n_case_d1 pair_n_short_d1
+test garbled {a rectangle that is no number, a device file cut short, an arrayed instance, a technology of another name, text after the end} -body {
+    case garbled pair_n_case_d1 pair_n_short_d1 pair_n_arrayed_d1 pair_n_nokit_d1 pair_n_after_d1
 } -result {exit 1
-rings: 2 cells from build/tests/rings/garbled
+rings: 5 cells from build/tests/rings/garbled
 FAIL pair_n_case_d1: build/tests/rings/garbled/pair_n_case_d1.mag line 6: cannot read 'rect 119 119 x 201'
 FAIL pair_n_short_d1: pair_n_short_d1 at (0.000, 0.000): build/tests/rings/garbled/dev_n_short.mag: the file ends before << end >>
-rings: 2 failures
-0 passed, 2 failed}
+FAIL pair_n_arrayed_d1: build/tests/rings/garbled/pair_n_arrayed_d1.mag line 30: an arrayed instance, which the ring query does not read
+FAIL pair_n_nokit_d1: build/tests/rings/garbled/pair_n_nokit_d1.mag line 2: drawn in the technology nokit, not sky130A
+FAIL pair_n_after_d1: build/tests/rings/garbled/pair_n_after_d1.mag line 54: text after << end >>
+rings: 5 failures
+0 passed, 5 failed}
+
+test odd-rows {devices of two cells, a device off the row, dummies alone, a PMOS cell of n diffusion, no ring} -body {
+    case odd_rows pair_n_mixed_d1 pair_n_offrow_d1 pair_n_dummies_d1 pair_p_wrong_d1 pair_n_bare_d1
+} -result {exit 1
+rings: 5 cells from build/tests/rings/odd_rows
+FAIL pair_n_mixed_d1: pair_n_mixed_d1 at (0.000, 0.000): devices of more than one cell: dev_n_case, dev_n_other
+FAIL pair_n_offrow_d1: pair_n_offrow_d1 at (0.000, 0.000): a2 is off the row of a1
+FAIL pair_n_dummies_d1: pair_n_dummies_d1 at (0.000, 0.000): no active device
+FAIL pair_p_wrong_d1: pair_p_wrong_d1 at (0.000, 0.000): the PMOS device cell dev_p_wrong holds n-type diffusion
+FAIL pair_p_wrong_d1: pair_p_wrong_d1 at (0.000, 0.000): the device cell dev_p_wrong holds no diffusion
+FAIL pair_n_bare_d1: pair_n_bare_d1 at (0.000, 0.000): no p tap
+rings: 6 failures
+0 passed, 6 failed}
+
+test odd-arrays {units of another name, two units with swapped names, a unit cell without mimcap} -body {
+    case odd_arrays caparray_named_d1 caparray_swapped_d1 caparray_plate_d1
+} -result {exit 1
+rings: 3 cells from build/tests/rings/odd_arrays
+FAIL caparray_named_d1: caparray_named_d1 at (0.000, 0.000): the unit cap_3_0 is named neither unit_R_C nor dummy_R_C
+FAIL caparray_named_d1: caparray_named_d1 at (0.000, 0.000): the unit cap_3_1 is named neither unit_R_C nor dummy_R_C
+FAIL caparray_named_d1: caparray_named_d1 at (0.000, 0.000): the unit cap_3_2 is named neither unit_R_C nor dummy_R_C
+FAIL caparray_swapped_d1: caparray_swapped_d1 at (0.000, 0.000): the rows in the unit names do not follow the grid
+FAIL caparray_swapped_d1: caparray_swapped_d1 at (0.000, 0.000): the columns in the unit names do not follow the grid
+FAIL caparray_plate_d1: caparray_plate_d1 at (0.000, 0.000): the unit cell capunit_plate holds no mimcap
+rings: 6 failures
+0 passed, 6 failed}
 
 test unreadable {a folder in place of the cell's file} -body {
     case unreadable pair_n_case_d1
