@@ -385,22 +385,20 @@ proc rings::free {mask cell blocked} {
 # The ring of the given type (p or n) around the shapes, as a dict: closed, and the reason when it
 # is not, a format with a box in the cell's coordinates.
 proc rings::ring {data type shapes} {
-    set other [expr {$type eq "p" ? "n" : "p"}]
     set wells [dict get $data well]
-    foreach kind [list $type $other] {
-        set found($kind) [hole [dict get $data ${kind}tap] [expr {$kind eq "n" ? $wells : "none"}] $shapes]
-    }
-    if {[dict get $found($type) enclosed]} {
+    set found [hole [dict get $data ${type}tap] [expr {$type eq "n" ? $wells : "none"}] $shapes]
+    if {[dict get $found enclosed]} {
         return [dict create closed 1]
     }
-    if {[dict get $found($other) enclosed]} {
+    set other [expr {$type eq "p" ? "n" : "p"}]
+    if {[dict get [hole [dict get $data ${other}tap] [expr {$other eq "n" ? $wells : "none"}] $shapes] enclosed]} {
         return [dict create closed 0 reason [list "the devices sit in [article $other] ring, not in [article $type] ring" {}]]
     }
     if {![llength [dict get $data ${type}tap]]} {
         return [dict create closed 0 reason [list "no $type tap" {}]]
     }
-    set reached [dict get $found($type) reached]
-    set through [dict get $found($type) through]
+    set reached [dict get $found reached]
+    set through [dict get $found through]
     if {$through eq ""} {
         return [dict create closed 0 reason [list "$type ring does not enclose $reached" {}]]
     }
@@ -546,9 +544,11 @@ proc rings::grid {cell} {
             if {$value != $origin($axis) + $step * $pitch($axis)} {
                 set shown [lmap value $values {micron [expr {$value / 2.0}]}]
                 if {[llength $shown] > 8} {
-                    set shown [list [llength $shown] positions from [lindex $shown 0] to [lindex $shown end]]
+                    set places "[llength $shown] positions from [lindex $shown 0] to [lindex $shown end] um"
+                } else {
+                    set places "[join $shown {, }] um"
                 }
-                lappend problems [list "units off the grid: their centres along $axis lie at [join $shown {, }] um, not evenly spaced" {}]
+                lappend problems [list "units off the grid: their centres along $axis lie at $places, not evenly spaced" {}]
                 return [dict create problems $problems]
             }
             incr step
@@ -745,7 +745,7 @@ proc rings::main {arguments} {
         error "no folder $folder"
     }
 
-    say "rings: [llength $cells] cells from $folder"
+    say "rings: [llength $cells] [expr {[llength $cells] == 1 ? "cell" : "cells"}] from $folder"
     foreach cell $cells {
         set found 0
         set before $failed

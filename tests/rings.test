@@ -102,7 +102,7 @@ test closed-scales {the closed case mixes files in lambda and in half lambda} -b
 test cut-minimum {a p ring cut by one internal unit, 0.005 um} -body {
     case cut_minimum pair_n_case_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/cut_minimum
+rings: 1 cell from build/tests/rings/cut_minimum
 FAIL pair_n_case_d1: pair_n_case_d1 at (0.000, 0.000): p ring open at (4.500, 0.595) to (4.505, 0.715), where the outside reaches dummy_left_1
 rings: 1 failure
 0 passed, 1 failed}
@@ -110,7 +110,7 @@ rings: 1 failure
 test cut-large {a p ring cut over 2 um} -body {
     case cut_large pair_n_case_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/cut_large
+rings: 1 cell from build/tests/rings/cut_large
 FAIL pair_n_case_d1: pair_n_case_d1 at (0.000, 0.000): p ring open at (7.425, 1.000) to (7.835, 3.000), where the outside reaches dummy_left_1
 rings: 1 failure
 0 passed, 1 failed}
@@ -118,7 +118,7 @@ rings: 1 failure
 test well-cut {an n ring whose taps are whole but whose n-well has a gap of one internal unit} -body {
     case well_cut mirror_p_case_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/well_cut
+rings: 1 cell from build/tests/rings/well_cut
 FAIL mirror_p_case_d1: mirror_p_case_d1 at (0.000, 0.000): n ring open at (3.500, 3.295) to (3.505, 3.415), where the outside reaches dummy_left_1
 rings: 1 failure
 0 passed, 1 failed}
@@ -146,7 +146,7 @@ rings: 1 failure
 test dummy-left {a pair without its left dummy} -body {
     case dummies pair_n_left_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/dummies
+rings: 1 cell from build/tests/rings/dummies
 FAIL pair_n_left_d1: pair_n_left_d1 at (0.000, 0.000): no dummy at the left end of the row
 rings: 1 failure
 0 passed, 1 failed}
@@ -154,7 +154,7 @@ rings: 1 failure
 test dummy-right {a pair without its right dummy} -body {
     case dummies pair_n_right_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/dummies
+rings: 1 cell from build/tests/rings/dummies
 FAIL pair_n_right_d1: pair_n_right_d1 at (0.000, 0.000): no dummy at the right end of the row
 rings: 1 failure
 0 passed, 1 failed}
@@ -182,7 +182,7 @@ rings: 0 failures
 test array-side {an active unit in place of a dummy on a side of the ring} -body {
     case array_dummies caparray_side_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/array_dummies
+rings: 1 cell from build/tests/rings/array_dummies
 FAIL caparray_side_d1: caparray_side_d1 at (0.000, 0.000): the active unit unit_0_2 at row 0, column 2 lies in dummy ring 1 of 1
 rings: 1 failure
 0 passed, 1 failed}
@@ -190,7 +190,7 @@ rings: 1 failure
 test array-corner {the dummy at a corner missing} -body {
     case array_dummies caparray_corner_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/array_dummies
+rings: 1 cell from build/tests/rings/array_dummies
 FAIL caparray_corner_d1: caparray_corner_d1 at (0.000, 0.000): the grid position at row 3, column 4 (ring 1) is empty
 rings: 1 failure
 0 passed, 1 failed}
@@ -198,25 +198,26 @@ rings: 1 failure
 test array-inner {an active unit in the second of two dummy rings} -body {
     case array_dummies caparray_inner_d2
 } -result {exit 1
-rings: 1 cells from build/tests/rings/array_dummies
+rings: 1 cell from build/tests/rings/array_dummies
 FAIL caparray_inner_d2: caparray_inner_d2 at (0.000, 0.000): the active unit unit_1_3 at row 1, column 3 lies in dummy ring 2 of 2
 rings: 1 failure
 0 passed, 1 failed}
 
-test array-grid {a unit one internal unit right, one a unit down, and an empty column} -body {
-    case array_grid caparray_right_d1 caparray_down_d1 caparray_column_d1
+test array-grid {a unit one internal unit right, one a unit down, an empty column, a unit left in a row of ten} -body {
+    case array_grid caparray_right_d1 caparray_down_d1 caparray_column_d1 caparray_wide_d1
 } -result {exit 1
-rings: 3 cells from build/tests/rings/array_grid
+rings: 4 cells from build/tests/rings/array_grid
 FAIL caparray_right_d1: caparray_right_d1 at (0.000, 0.000): units off the grid: their centres along x lie at 2.505, 5.005, 7.505, 7.510, 10.005, 12.505 um, not evenly spaced
 FAIL caparray_down_d1: caparray_down_d1 at (0.000, 0.000): units off the grid: their centres along y lie at 2.505, 5.000, 5.005, 7.505, 10.005 um, not evenly spaced
 FAIL caparray_column_d1: caparray_column_d1 at (0.000, 0.000): units off the grid: their centres along x lie at 2.505, 5.005, 10.005, 12.505 um, not evenly spaced
-rings: 3 failures
-0 passed, 3 failed}
+FAIL caparray_wide_d1: caparray_wide_d1 at (0.000, 0.000): units off the grid: their centres along x lie at 11 positions from 2.505 to 25.005 um, not evenly spaced
+rings: 4 failures
+0 passed, 4 failed}
 
 test array-ring-cut {an array whose p ring is cut by one internal unit} -body {
     case array_ring_cut caparray_case_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/array_ring_cut
+rings: 1 cell from build/tests/rings/array_ring_cut
 FAIL caparray_case_d1: caparray_case_d1 at (0.000, 0.000): p ring open at (0.595, 5.000) to (0.715, 5.005), where the outside reaches dummy_0_0
 rings: 1 failure
 0 passed, 1 failed}
@@ -226,7 +227,7 @@ rings: 1 failure
 test block {pairs placed straight, turned and upside down in a block, with a kit cell} -body {
     case block block_case
 } -result {exit 1
-rings: 1 cells from build/tests/rings/block
+rings: 1 cell from build/tests/rings/block
 FAIL block_case: pair_n_cut_d1 instance flipped at (5.000, 30.000): p ring open at (9.500, 29.285) to (9.505, 29.405), where the outside reaches dummy_left_1
 block_case: pair_n_case_d1 instance straight at (5.000, 10.000): p ring closed, dummies at both ends (1 each)
 block_case: pair_n_case_d1 instance turned at (25.000, 10.000): p ring closed, dummies at both ends (1 each)
@@ -236,7 +237,7 @@ rings: 1 failure
 test nothing {a block with no pair, mirror or array says so and passes} -body {
     case nothing plain_case
 } -result {exit 0
-rings: 1 cells from build/tests/rings/nothing
+rings: 1 cell from build/tests/rings/nothing
 plain_case: nothing to check (no pair, mirror or capacitor array)
 rings: 0 failures
 1 passed, 0 failed}
@@ -293,7 +294,7 @@ rings: 6 failures
 test unreadable {a folder in place of the cell's file} -body {
     case unreadable pair_n_case_d1
 } -result {exit 1
-rings: 1 cells from build/tests/rings/unreadable
+rings: 1 cell from build/tests/rings/unreadable
 FAIL pair_n_case_d1: cannot read build/tests/rings/unreadable/pair_n_case_d1.mag
 rings: 1 failure
 0 passed, 1 failed}
