@@ -402,7 +402,7 @@ proc rings::ring {data type shapes} {
     if {$through eq ""} {
         return [dict create closed 0 reason [list "$type ring does not enclose $reached" {}]]
     }
-    return [dict create closed 0 reason [list "$type ring open at %s, where the outside reaches $reached" [list $through]]]
+    return [dict create closed 0 reason [list "$type ring open at %s, where the outside reaches [string map {% %%} $reached]" [list $through]]]
 }
 
 proc rings::article {type} {
@@ -699,7 +699,7 @@ proc rings::walk {top cell path transform counts} {
                 lassign [move $transform $box] x1 y1 x2 y2
                 expr {"[point $x1 $y1] to [point $x2 $y2]"}
             }]
-            fail "$place: [format $text {*}$shown]"
+            fail "$place: [expr {[llength $boxes] ? [format $text {*}$shown] : $text}]"
         }
         if {![llength $problems]} {
             pass "$place: [dict get $result summary]"
