@@ -55,7 +55,9 @@ Findings of the first review
      - major
      - Corrected hand value, nominal extracted DNL at code 128 recorded, the capacitor-ratio check
        as the reliable catch.
-     - not built yet (linearity bench, capratio check, msb_unit_short fault)
+     - The capacitor-ratio check on the extracted cdac catches the msb_unit_short fault, with
+       xbh7 at 63.25 units (cdac notes, Faults). The DNL side waits for the linearity bench
+       (brief:fault:msb_unit_dnl in signoff/pending).
    * - 5
      - Halving the comparator tail cannot fail the conversion slack.
      - major
@@ -165,7 +167,7 @@ capacitor (rows 26 to 30).
      - First DAC move 20.8 ns after the hold edge, and a range capacitor that keeps the input
        range about 0.3 V below VDD.
      - The full-scale rule sets V_FS = 1.2 V with a range capacitor of 0.4199 pF a plate, which the
-       benches carry as an ideal capacitor until the cdac exists. The held bench reads the sample
+       cdac draws as 100 units and the th benches carry as an ideal capacitor. The held bench reads the sample
        at 20.8 ns and meets its 53 dB row at every corner, 57.8 dB (ss_cold) to 72.8 dB (ff_hot).
    * - 20
      - The dummy is on for the whole conversion, so its channel is a voltage-dependent top-plate
@@ -247,7 +249,8 @@ capacitor (rows 26 to 30).
      - minor
      - Formula and reason corrected.
      - The full-scale rule of the sizing counts all 256 units (tests/sizing.test, range-hand). The
-       MSB-fault reason waits for the cdac and the linearity loop.
+       MSB-fault reason waits for the linearity loop. The capacitor-ratio check takes its unit as
+       the side's total over 256, so one unit less reads 63 x 256/255 on xbh7 (cdac notes).
 
 Cases of the second review
 --------------------------
@@ -369,4 +372,44 @@ Found in the comparator sizing
        allowance. The comparator's input pair has two fingers a half, 11.1 fF, with 2 um latch
        devices for the offset (3 sigma of 16.2 mV against 2 LSB).
      - The comparator input rule of the sizing and tests/sizing.test
+
+Found in the capacitor array
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - A unit beside a dummy lacks the top-plate mesh on that side and couples about 0.0013 unit
+       less to its line (tt). With the outermost rows of the array on bl7 alone, bl7 lost 0.0315
+       unit at tt and 0.0397 unit at ff_cold against the 0.05 unit row.
+     - minor
+     - The two outermost pairs of whole rows share their rows half and half, so the top and
+       bottom edges fall on bh7 and bl7 alike. In the cdac the range units frame each core, so no
+       bit unit faces a dummy.
+     - The caparray bench, 0.0136 unit at ff_cold (Layout library, Capacitor array bench), and
+       the capacitor-ratio check, 0.0006 unit on the cdac (cdac notes)
+   * - A2
+     - A via4 may not lie over a MIM contact, and the contact fills the middle of each unit, so the
+       top plate cannot leave on metal5 from a unit's patch.
+     - minor
+     - A metal4 pad between the patches of two units of the highest row takes the via4. It
+       overlaps the plate margins of those two units. In the cdac they are range units.
+     - DRC of every array cell, and the caparray bench on the example array, whose pad sits on
+       two units of the top row
+   * - A3
+     - The extracted cdac gives a full scale of 1.1885 V against the sized 1.2 V, because its
+       units carry 0.35 fF of wiring each and its plate 1765 fF against the sizing's 1615 fF.
+     - minor
+     - None needed: the first and last transitions keep 11.8 LSB from the -1 dBFS peak of the
+       sized full scale, and the lower full scale only moves the top of the range further from
+       VDD.
+     - Sampling network sizing (Extracted array), from sizing/cdac_extracted.tcl, which signoff
+       holds to the capacitor-ratio check's output (brief:case:range stays open for sar8)
 

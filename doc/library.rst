@@ -102,6 +102,18 @@ kept the n-well spacing away from every well inside, so it is a separate piece o
 above must tie to vdd. Any cell may be enclosed, NMOS in the substrate included. The ring cell is
 named ``ring_p_`` or ``ring_n_`` followed by the name of the enclosed cell.
 
+Extraction keeps only resistance and capacitance, so LVS cannot see an open ring. The ring query
+checks/rings.tcl reads the finished .mag files and walks each cell down to every pair, mirror and
+capacitor array. It cuts the plane at every edge of the tap rectangles and floods it from outside,
+so a device is inside a closed ring only if the flood reaches none of its area, and a gap of any
+size is found. An NMOS row and an array need a p ring, a PMOS row an n ring under n-well. It also
+requires the dummies at both ends of every row (as many as the cell's name gives), and for an array
+units on one regular grid with the outer rings all dummies. ``make test`` runs it on every cell of
+both signoff configurations (50 checks on the cells of this release, 0 failures), and
+tests/rings.test holds it to drawn cases: rings cut by 0.005 um and by 2 um, rings of the wrong
+type, missing dummies, arrays with a dummy missing or off the grid, and missing and garbled files.
+The ring_cut fault erases 0.5 um of the ring of ex_pair, and the query reports the gap.
+
 Matched pair
 ------------
 

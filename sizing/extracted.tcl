@@ -95,7 +95,7 @@ proc sizer::extracted_text {results} {
         top plate, and the whole capacitance of each top plate with every other port at 0 V, and writes them to\
         sizing/cdac_extracted.tcl. The full scale follows from all 256 units of the array against the whole plate, which\
         adds to the extracted top plate the coupling between X and Y once more, because X and Y step in opposite\
-        directions, the hold-state capacitance of th alone at VDD/2 from the plate sweep above (%.1f fF at tt) and the\
+        directions, the hold-state capacitance of th alone at VDD/2 from the sizing's plate sweep (%.1f fF at tt) and the\
         comparator's input (%.1f fF). The first and last transitions lie one extracted LSB inside plus and minus V_FS,\
         and the margin is their distance in LSB from the -1 dBFS peak of the sized full scale, %.4f V." \
         [expr {round([dict get $results range] / [dict get $results cap nom unit])}] \
@@ -112,10 +112,12 @@ proc sizer::extracted_text {results} {
     append text [rst_table {Side "256 units (fF)" "plate (fF)" "V_FS (V)" "LSB (mV)" "margin (LSB)"} $rows]
     append text "\n"
     set narrow [dict get $scale [dict get $scale narrow]]
-    append text [paragraph [format "The extracted full scale is %.4f V against the sized %g V, because the extracted\
-        plate holds %.1f fF where the sizing allowed %.1f fF for the array, its wiring, the range capacitor, the\
-        comparator and S2 while tracking. The last transitions keep %.1f LSB from the -1 dBFS peak." \
-        [dict get $narrow full_scale] $sized [expr {[dict get $narrow plate] * 1e15}] \
+    append text [paragraph [format "The extracted full scale is %.4f V against the sized %g V. The 256 units hold\
+        %.1f fF with their wiring, where the sizing counted %.1f fF of MIM, and the plate %.1f fF, where the sizing\
+        allowed %.1f fF for the array, its wiring, the range capacitor, the comparator and S2 while tracking. The last\
+        transitions keep %.1f LSB from the -1 dBFS peak." \
+        [dict get $narrow full_scale] $sized [expr {[dict get $narrow lines] * 1e15}] \
+        [expr {[dict get $results cap nom array] * 1e15}] [expr {[dict get $narrow plate] * 1e15}] \
         [expr {[dict get $results capacitance tt total] * 1e15}] [dict get $narrow margin]]]
     append text "\n"
     return $text

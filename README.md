@@ -20,15 +20,19 @@ return its name. `source sinter.tcl` inside Magic, started with the sky130A magi
 | `sinter::pair -dev nfet_01v8 -w 2 -l 0.5 -fingers 4 -pattern ABBA -dummies 1 -ring p` | a matched pair in one row, halves in the pattern, dummies at both ends, closed tap ring | built; clean at its parameter corners |
 | `sinter::mirror -dev pfet_01v8 -ratio 1:4 -l 1 -ring n` | a current mirror, units of in spread through those of out, dummies, closed tap ring | built; clean at its parameter corners |
 | `sinter::block comparator` | the comparator: dynamic preamplifier, regenerative latch and SR latch, from seven pairs and kit cells | built; meets its noise and decision rows after extraction at every corner; the tail_halved fault is a listed miss |
-| `sinter::caparray`, `sinter::block sar8` | | not built yet |
+| `sinter::caparray -dev cap_mim_m3_1 -bits 8 -pattern centroid -dummies 1 -shield m2` | a binary-weighted MIM array in common centroid, dummy ring, met2 shield, closed tap ring | built; clean at its parameter corners, meets the caparray_weights row (worst 0.0136 unit at ff_cold) |
+| `sinter::block cdac` | the two mirrored arrays with their range capacitors in one ring and shield | built; clean in DRC and LVS, every weight within 0.0006 unit by the capacitor-ratio check |
+| `sinter::block sar8` | | not built yet |
 
 Device sizes come from the sizing scripts in sizing/, which write sizing/values.tcl and
 doc/sizing.rst. The track-and-hold is described in doc/th.rst, with the results of its pedestal,
 tracking, droop, held and plate benches and the skew of its gate lines (ngspice decks in benches/,
 run by signoff on the extracted cell). The comparator, its layout and its decision and noise
-benches are in doc/comparator.rst. The library's calls, their bounds and the tgate and pair benches
-are in doc/library.rst. The review findings and what covers them are in doc/design_review.rst, and the CI time in
-doc/ci_budget.rst. Open items are listed in signoff/pending.
+benches are in doc/comparator.rst, and the capacitor array with its capacitor-ratio check and
+faults in doc/cdac.rst. The library's calls, their bounds and the tgate, pair and caparray benches
+are in doc/library.rst. The project's own layout checks, the ring query and the capacitor-ratio
+check, are in checks/ and run in `make test`. The review findings and what covers them are in
+doc/design_review.rst, and the CI time in doc/ci_budget.rst. Open items are listed in signoff/pending.
 
 ## Set-up and use
 
@@ -36,7 +40,7 @@ On a fresh machine with the tools below, two commands do all the work:
 
 ```
 make adc     # every cell into build/ (GDS and .mag), from the committed sizing/values.tcl
-make test    # own tests, make adc, make check, then prints signoff/pending
+make test    # own tests, make adc, the own layout checks, make check, then prints signoff/pending
 ```
 
 `make sizing` runs the sizing into build/sizing/out/ without touching the committed files, and
