@@ -274,23 +274,7 @@ def pair_wiring(capacitors, node=PAIR_NODE):
 
 
 def pair_models(section="tt"):
-    """The lines of the kit's library section, written out, since ngspice takes seconds to read a .lib."""
-    if not os.environ.get("PDK_ROOT"):
-        raise ValueError("PDK_ROOT is not set, so the kit's models cannot be found")
-    folder = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    with open(os.path.join(folder, "sky130.lib.spice")) as handle:
-        found = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", handle.read())
-    if not found:
-        raise ValueError(f"the kit's sky130.lib.spice has no section {section}")
-    lines = []
-    for line in found[1].splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            name = words[1].strip("\"'")
-            lines.append(f".include {os.path.join(folder, name)}")
-        elif words and words[0].startswith("."):
-            lines.append(line)
-    return lines
+    return records.kit_section(section)
 
 
 def pair_simulate(cell, folder, kit, probes=()):

@@ -81,3 +81,30 @@ def post(argv, name, columns, figures, printed):
     for key in printed:
         print(f"{key} = {result[key]:.6g}")
     return 0
+
+
+def kit_section(section):
+    """The lines of the kit's library section, written out, because ngspice reads a .lib for seconds
+    where the same files as includes take a fraction of one."""
+    if not os.environ.get("PDK_ROOT"):
+        raise ValueError("PDK_ROOT is not set, so the kit's models cannot be found")
+    folder = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+    path = os.path.join(folder, "sky130.lib.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read the kit's library {path}: {error.strerror}") from None
+    found = re.search(rf"(?ms)^\.lib {section}\s*$(.*?)^\.endl", text)
+    if not found:
+        raise ValueError(f"{path} has no section {section}")
+    lines = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            name = words[1].strip("\"'")
+            lines.append(f".include {os.path.join(folder, name)}")
+        elif words and words[0].startswith("."):
+            lines.append(line)
+    return lines
+

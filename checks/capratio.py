@@ -7,6 +7,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "benches"))
+import records
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "build", "extracted", "cdac.spice")
 RUN = os.path.join(ROOT, "build", "capratio")
@@ -210,29 +213,10 @@ def port_order(cell, found, bits):
 
 
 def kit_models():
-    """The kit's library section as its own lines, because ngspice reads a .lib for seconds where the
-    same files as includes take a fraction of one."""
-    if not os.environ.get("PDK_ROOT"):
-        raise Unusable("PDK_ROOT is not set, so the kit's models cannot be found")
-    folder = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
-    path = os.path.join(folder, "sky130.lib.spice")
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise Unusable(f"cannot read the kit's library {path}: {error.strerror}") from None
-    found = re.search(rf"(?ms)^\.lib {SECTION}\s*$(.*?)^\.endl", text)
-    if not found:
-        raise Unusable(f"{path} has no section {SECTION}")
-    lines = []
-    for line in found[1].splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            name = words[1].strip("\"'")
-            lines.append(f".include {os.path.join(folder, name)}")
-        elif words and words[0].startswith("."):
-            lines.append(line)
-    return lines
+        return records.kit_section(SECTION)
+    except ValueError as error:
+        raise Unusable(str(error)) from None
 
 
 def step_source(name, node, slot):

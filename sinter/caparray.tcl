@@ -10,49 +10,43 @@ namespace eval sinter {
 
 proc sinter::caparray {args} {
     set call sinter::caparray
-    set defaults [list -dev "" -bits "" -pattern centroid -dummies 1 -shield m2 -range 0 \
-        -sizing [file join $sinter::home sizing values.tcl]]
-    set given [options $call $defaults $args]
-    dict with given {}
-
-    set plan [capplan $call ${-dev} ${-bits} ${-pattern} ${-dummies} ${-shield} ${-range} ${-sizing}]
+    set plan [capplan $call $args]
     dict with plan {}
     set grid [capring [capframe $call $core $range] $dummies]
-    set cell caparray_${bits}b_${-pattern}_d${dummies}_${-shield}[expr {$range ? "_r$range" : ""}]_u[tag [lindex $unit 0]]x[tag [lindex $unit 1]]
+    set cell [capname $plan]
     if {[exists $cell]} {
         return $cell
     }
     drawing {
-        capdraw $cell $unit $grid [list [dict create top top prefix "" trunks left]] ${-shield} $bits
+        capdraw $cell $unit $grid [list [dict create top top prefix "" trunks left]] $shield $bits
     }
 }
 
 # The two arrays of the ADC side by side, Y the mirror image of X, in one dummy ring and one shield.
 proc sinter::cappair {args} {
     set call sinter::cappair
-    set defaults [list -dev "" -bits "" -pattern centroid -dummies 1 -shield m2 -range 0 \
-        -sizing [file join $sinter::home sizing values.tcl]]
-    set given [options $call $defaults $args]
-    dict with given {}
-
-    set plan [capplan $call ${-dev} ${-bits} ${-pattern} ${-dummies} ${-shield} ${-range} ${-sizing}]
+    set plan [capplan $call $args]
     dict with plan {}
-    set side [capframe $call $core $range]
     set both {}
-    foreach row $side {
+    foreach row [capframe $call $core $range] {
         set left [lmap entry $row {capside $entry 0}]
         set right [lmap entry [lreverse $row] {capside $entry 1}]
         lappend both [concat $left $right]
     }
     set grid [capring $both $dummies]
-    set cell caparray_${bits}b_${-pattern}_d${dummies}_${-shield}[expr {$range ? "_r$range" : ""}]_u[tag [lindex $unit 0]]x[tag [lindex $unit 1]]_xy
+    set cell [capname $plan]_xy
     if {[exists $cell]} {
         return $cell
     }
     drawing {
         capdraw $cell $unit $grid [list [dict create top topx prefix x trunks left] \
-            [dict create top topy prefix y trunks right]] ${-shield} $bits
+            [dict create top topy prefix y trunks right]] $shield $bits
     }
+}
+
+proc sinter::capname {plan} {
+    dict with plan {}
+    return caparray_${bits}b_${pattern}_d${dummies}_${shield}[expr {$range ? "_r$range" : ""}]_u[tag [lindex $unit 0]]x[tag [lindex $unit 1]]
 }
 
 proc sinter::capside {entry side} {
@@ -62,27 +56,32 @@ proc sinter::capside {entry side} {
     return [lreplace $entry 1 1 $side]
 }
 
-# checks shared by both calls; the unit comes from the sizing
-proc sinter::capplan {call dev bits pattern dummies shield range sizing} {
+# options and checks shared by both calls; the unit comes from the sizing
+proc sinter::capplan {call arguments} {
     variable capdevices
-    if {$dev eq ""} {
+    set defaults [list -dev "" -bits "" -pattern centroid -dummies 1 -shield m2 -range 0 \
+        -sizing [file join $sinter::home sizing values.tcl]]
+    set given [options $call $defaults $arguments]
+    dict with given {}
+    if {${-dev} eq ""} {
         error "$call: missing -dev; accepted values: [join $capdevices {, }]"
     }
-    choice $call -dev [regsub {^sky130_fd_pr__} $dev {}] $capdevices
-    if {$bits eq ""} {
+    choice $call -dev [regsub {^sky130_fd_pr__} ${-dev} {}] $capdevices
+    if {${-bits} eq ""} {
         error "$call: missing -bits (the array's resolution, [join $sinter::capbits { to }])"
     }
-    set bits [count $call -bits $bits {*}$sinter::capbits]
-    choice $call -pattern $pattern {centroid linear}
-    set dummies [count $call -dummies $dummies 0 $sinter::capdummies]
-    choice $call -shield $shield {m2 none}
-    set range [count $call -range $range 0 $sinter::caprange]
-    set values [sizes $call $sizing {unit_w unit_l}]
+    set bits [count $call -bits ${-bits} {*}$sinter::capbits]
+    choice $call -pattern ${-pattern} {centroid linear}
+    set dummies [count $call -dummies ${-dummies} 0 $sinter::capdummies]
+    choice $call -shield ${-shield} {m2 none}
+    set range [count $call -range ${-range} 0 $sinter::caprange]
+    set values [sizes $call ${-sizing} {unit_w unit_l}]
     set unit {}
     foreach key {unit_w unit_l} {
         lappend unit [length $call "-sizing $key" [dict get $values $key] $sinter::capleast $sinter::capmost]
     }
-    return [dict create bits $bits dummies $dummies range $range unit $unit core [cappattern $pattern $bits]]
+    return [dict create bits $bits pattern ${-pattern} dummies $dummies shield ${-shield} range $range \
+        unit $unit core [cappattern ${-pattern} $bits]]
 }
 
 # lines
