@@ -8,45 +8,51 @@ clone and updates this table.
 Measured run
 ------------
 
-The run below is the state after the comparator (pair and mirror primitives, comparator cell,
-decision and noise benches, tail fault), measured in a clean clone with ``taskset -c 2,3``, JOBS=2
-and an empty HOME, each command of tests/run.sh run one by one under ``/usr/bin/time``.
+The run below is the state after the capacitor array (caparray primitive and its corner cells,
+cdac, caparray bench, ring query, capacitor-ratio check, three faults), measured in a clean clone
+with ``taskset -c 2,3``, JOBS=2 and an empty HOME, each command of tests/run.sh run one by one
+under ``/usr/bin/time``.
 
 =====================================================  ==========  ===========
 Step                                                   Wall (s)    CPU (s)
 =====================================================  ==========  ===========
-tests/sizing.test                                      2.1         1.8
-pytest (bench scripts, clock order, cross-checks)      17.9        17.9
-tests/primitives.test in Magic                         2.1         2.0
-make sizing (eight attempts and the comparator)        247.9       381.4
-make adc (Magic, 33 cells)                             2.1         2.1
+tests/sizing.test                                      1.4         1.4
+pytest (bench scripts, checks, cross-checks)           26.7        26.8
+tests/primitives.test in Magic                         2.1         2.1
+tests/rings.test in Magic                              7.8         7.8
+make sizing (eight attempts and the comparator)        230.9       357.7
+make adc (Magic, 42 cells)                             6.1         6.0
+signoff extract signoff/sar8.toml cdac                 1.7         1.8
+checks/capratio.py on the extracted cdac               1.2         1.2
+checks/rings.tcl on every cell                         1.7         1.7
 make benches                                           0.0         0.0
 tests/cellsizes.test                                   0.0         0.0
-signoff lock                                           0.6         0.7
-signoff run signoff/sinter.toml -j 2                   22.1        42.2
-signoff run signoff/sar8.toml -j 2                     625.3       1221.3
-benches/crosscheck.py (one ngspice op run)             7.1         7.2
+signoff lock                                           0.5         0.6
+signoff run signoff/sinter.toml -j 2                   32.7        55.2
+signoff run signoff/sar8.toml -j 2                     578.6       1134.6
+benches/crosscheck.py (one ngspice op run)             4.7         4.8
 =====================================================  ==========  ===========
 
 The whole ``bash .ci/run`` in a second clean clone of the same commit, run at the same time under
-``taskset -c 0,1``, took 15 min 29 s of wall time and 27.9 CPU minutes, with the packages already
-installed, and ended with 593 passed, 0 failed. The steps above add up to 27.9 CPU minutes too. The
-sizing grew by 222 CPU seconds with the comparator's sizing decks.
+``taskset -c 0,1``, took 14 min 56 s of wall time and 26.6 CPU minutes, with the packages already
+installed, and ended with 767 passed, 0 failed. The steps above add up to 26.7 CPU minutes.
 
-The benches were timed from their run folders in the same sar8 run (the time from the first to the
-last file of each corner's folder, one ngspice run at a time on each core).
+The benches were timed from their run folders in the sar8 run of the comparator's landing (the
+time from the first to the last file of each corner's folder, one ngspice run at a time on each
+core). The caparray bench takes under a second a corner.
 
 =========  ============================================  ===========
 Bench      Simulated per corner                          CPU (s)
 =========  ============================================  ===========
 noise      static .noise, 2 clocked runs (1000 cycles)   121 to 147
 decision   3 cycles of the extracted comparator          14 to 17
+caparray   16 AC points on the extracted ex_caparray     under 1
 =========  ============================================  ===========
 
 The th benches (pedestal, tracking, droop, held, plate) and the tgate bench are timed as before:
 about 350 CPU seconds per corner together. The skew bench (25 ns) is not part of the CI run,
-because no row reads it. The dummy_deleted and tail_halved faults together take 40 s of wall time
-in the sar8 run.
+because no row reads it. The four faults of the sar8 run (dummy_deleted, tail_halved,
+msb_unit_short, top_plate_short) take 44 s of wall time, and ring_cut in the sinter run 8 s.
 
 Allocation
 ----------
@@ -54,7 +60,7 @@ Allocation
 =====================================================================  ===========  ==========
 Item                                                                   Allocated    Used now
 =====================================================================  ===========  ==========
-build, DRC, LVS and extraction of all cells                            15 min       0.5 min
+build, DRC, LVS and extraction of all cells                            15 min       1.5 min
 th benches: pedestal, tracking, droop, held, plate                     5 min        5.8 min
 fft, 5 corners x 33 conversions                                        45 min       not built
 timing (8 conversions at ss_hot), carries and end codes at ff_hot      20 min       not built
@@ -62,8 +68,8 @@ noise, decision, reset, linearity (40 samples)                         10 min   
                                                                                     reset and
                                                                                     linearity
                                                                                     not built
-faults, each rerunning one check on its smallest cell                  5 min        1.3 min
-sizing and own tests (not in the original allocation)                  taken from   6.8 min
+faults, each rerunning one check on its smallest cell                  5 min        1.7 min
+sizing and own tests (not in the original allocation)                  taken from   6.7 min
                                                                        the above
 =====================================================================  ===========  ==========
 
@@ -71,5 +77,5 @@ The noise and decision benches alone use 12.1 CPU minutes of the 10 that this li
 the reset bench and the 40 linearity samples are still to come. The noise bench takes 10.9 of
 them, five corners of 1000 clocked decisions on the extracted comparator. The th benches stay 0.8
 CPU minutes over their share, for the reason given with their figures (the -1 dBFS transient runs
-twice). The whole run uses 28 of its 100 minutes. The allocation is the plan's, so it is not
+twice). The whole run uses 27 of its 100 minutes. The allocation is the plan's, so it is not
 changed here, and both overruns wait for the plan's next review.
