@@ -372,10 +372,11 @@ Argument   Meaning                              Default        Accepted
 -range     units of the range capacitor         0              0 to 4096, where the frame's corners
                                                                take the cells left over alike
 -sizing    file that gives the unit             sizing/        a Tcl file that sets sizing(unit_w)
-                                                values.tcl     and sizing(unit_l), 1.2 um to 10 um
+                                                values.tcl     and sizing(unit_l), 1 um to 10 um
 =========  ===================================  =============  ====================================
 
-A unit under 1.2 um leaves no room for the via4 pad beside the MIM contact. The cell is named from
+The least unit side is the MIM's own minimum width (capm.1). The via4 pad fills the gap between two
+patches whatever the unit, because the pitch grows with it. The cell is named from
 the resolution, the pattern, the dummies, the shield, the range and the unit, for example
 caparray_8b_centroid_d1_m2_u1p3x1p3 for the example call, 3944 um2 with 256 units and 68 dummies.
 sinter::cappair takes the same arguments and draws the two arrays of the ADC side by side, the

@@ -3,8 +3,8 @@ namespace eval sinter {
     variable capbits {3 10}
     variable caprange 4096
     variable capdummies 2
-    # the mesh and the straps of the unit need a gate of this size for via4 on the patch
-    variable capleast 1.2
+    # unit sides: the MIM's own minimum (capm.1), and a bound on the cell's size
+    variable capleast 1.0
     variable capmost 10.0
 }
 
@@ -547,7 +547,6 @@ proc sinter::capdraw {cell unit grid sides shield bits} {
             dict set highest $name [list $x $t]
         }
     }
-    set sideindex 0
     foreach side $sides {
         foreach line $lines {
             set name [dict get $side prefix]$line
@@ -558,7 +557,6 @@ proc sinter::capdraw {cell unit grid sides shield bits} {
             um m2 [expr {$x - 0.16}] $pin_bottom [expr {$x + 0.16}] [expr {$t + 0.16}]
             pin $cell $name m2 [u [expr {$x - 0.16}]] [u $pin_bottom] [u [expr {$x + 0.16}]] [u [expr {$pin_bottom + 0.5}]]
         }
-        incr sideindex
     }
 
     # top plates: via4 on a metal4 pad that fills the gap between the patches of the two middle units of
