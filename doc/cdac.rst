@@ -31,8 +31,9 @@ vss                shield, ring, range capacitors and dummies
 Layout
 ------
 
-The cell is 140.5 x 68.5 um (9622.1 um2, ``signoff run signoff/sar8.toml``) and is clean in DRC and
-LVS. LVS drops the dummies, whose plates are both on vss.
+The cell is 140.5 x 68.5 um (the bounding box of build/gds/cdac.gds, read in KLayout) and 9622.1 um2
+(``signoff run signoff/sar8.toml``), and that run finds it clean in DRC and LVS. LVS drops the
+dummies, whose plates are both on vss.
 
 Figures of the extracted cdac at tt, from ``python3 checks/capratio.py build/extracted/cdac.spice``
 on the netlist of ``signoff extract signoff/sar8.toml cdac``:

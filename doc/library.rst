@@ -109,7 +109,7 @@ so a device is inside a closed ring only if the flood reaches none of its area, 
 size is found. An NMOS row and an array need a p ring, a PMOS row an n ring under n-well. It also
 requires the dummies at both ends of every row (as many as the cell's name gives), and for an array
 units on one regular grid with the outer rings all dummies. ``make test`` runs it on every cell of
-both signoff configurations (50 checks on the cells of this release, 0 failures), and
+both signoff configurations (50 passed, 0 failed in the CI run of the capacitor array's landing), and
 tests/rings.test holds it to drawn cases: rings cut by 0.005 um and by 2 um, rings of the wrong
 type, missing dummies, arrays with a dummy missing or off the grid, and missing and garbled files.
 The ring_cut fault erases 0.5 um of the ring of ex_pair, and the query reports the gap.
@@ -349,7 +349,7 @@ With ``-range N``, N more units on the top plate with their bottom plates on vss
 that every bit unit has units of the top plate on all sides. The frame is the smallest that holds
 N, with the cells left over at its four corners drawn as dummies. The dummy rings surround
 everything, and their top plates and bottom plates are tied to vss. With ``-shield none`` the plates
-on vss are joined in metal3 instead, and the bottom-plate tracks lie under the plates only.
+on vss are joined in metal3 instead, and nothing lies between the plates and the tracks.
 
 =============  ==================================================================
 Port           Function
@@ -378,7 +378,8 @@ Argument   Meaning                              Default        Accepted
 The least unit side is the MIM's own minimum width (capm.1). The via4 pad fills the gap between two
 patches whatever the unit, because the pitch grows with it. The cell is named from
 the resolution, the pattern, the dummies, the shield, the range and the unit, for example
-caparray_8b_centroid_d1_m2_u1p3x1p3 for the example call, 3944 um2 with 256 units and 68 dummies.
+caparray_8b_centroid_d1_m2_u1p3x1p3 for the example call, 3944 um2 (``signoff run
+signoff/sinter.toml``) with 256 units and 68 dummies.
 sinter::cappair takes the same arguments and draws the two arrays of the ADC side by side, the
 second the mirror image of the first, in one ring and one shield (cdac, ADC notes).
 
@@ -410,9 +411,10 @@ ss_hot   5.670      -0.0079   -0.0087   +0.0045   +0.0047   0.0087
 ff_cold  3.615      -0.0124   -0.0136   +0.0070   +0.0073   0.0136
 =======  =========  ========  ========  ========  ========  ================
 
-The kit's model gives 4.205 fF for the MIM of a unit at tt, and the mesh and straps over the plate
-margin add 0.35 fF to every unit. A unit at the edge misses about 0.0013 unit (tt) of that coupling
-on the side of its dummy. With the outermost pair of rows on bl7 alone, as the pattern first had
+The kit's model gives 4.205 fF for the MIM of a unit at tt, so the mesh and straps over the plate
+margin add 0.35 fF to every unit (the tt unit above less the model). A unit at the edge misses
+about 0.0013 unit (tt) of that coupling on the side of its dummy, worked by hand from the first
+pattern's figures below: bl7 then had 24 edge units more than its share of the array's 64. With the outermost pair of rows on bl7 alone, as the pattern first had
 it, bl7 lost 0.0315 unit at tt and 0.0397 unit at ff_cold (``signoff sim signoff/sinter.toml
 caparray`` on that layout), against 0.0108 and 0.0136 now.
 
@@ -422,7 +424,8 @@ Parameter corners
 Besides the examples, a fixed list of calls is built as cells by sinter/build.tcl and judged by
 signoff in DRC and LVS (signoff/sinter.toml), each against a hand-written schematic in cells/ whose
 first line names the call. The schematics of the arrays are typed out by cells/arrays.tcl, one MIM
-instance a unit, and say so in their first line. The first three calls drew cells that failed Magic's DRC until the
+instance a unit, and say so in their first line. ``make test`` types them out again into
+build/cells/, and signoff holds the committed files to that output ([[rebuilt]]). The first three calls drew cells that failed Magic's DRC until the
 device shapes were read back in Magic's internal units.
 
 =======================  ==========================================  ==============================

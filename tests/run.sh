@@ -75,6 +75,7 @@ suite primitives sh -c "$magic_batch < tests/primitives.test"
 suite rings_test sh -c "$magic_batch < tests/rings.test"
 step sizing_run make sizing
 step adc make adc
+step arrays tclsh cells/arrays.tcl build/cells
 step cdac_extract signoff extract signoff/sar8.toml cdac
 step capratio python3 checks/capratio.py build/extracted/cdac.spice --crosscheck --report build/capratio/cdac_extracted.tcl
 ring_cells=$(python3 -c 'import sys, tomllib; print(*(cell for name in sys.argv[1:] for cell in tomllib.load(open(name, "rb"))["library"]["cells"]))' signoff/sinter.toml signoff/sar8.toml)
