@@ -338,6 +338,12 @@ Found in the redesign
      - None yet: the row is met with 0.15 LSB to spare. A layout that routes the inner node away
        from the plate would take most of it.
      - The pedestal bench (Track-and-hold, measured on the extracted cell).
+   * - R3
+     - With 1 kohm before each input, S1 pushes charge into the driver as it opens, and the
+       pedestal fails its row at ff and 125 C.
+     - minor
+     - Low-impedance input drive.
+     - Track-and-hold notes (ports). No bench drives through a resistor.
 
 Found in the comparator sizing
 ------------------------------

@@ -21,8 +21,8 @@ Ports
 =====  =========  ==============================================================
 Port   Direction  Function
 =====  =========  ==============================================================
-vinp   input      positive analog input
-vinn   input      negative analog input
+vinp   input      positive analog input, driven from a low-impedance source
+vinn   input      negative analog input, driven from a low-impedance source
 trk    input      high while tracking, its falling edge is the hold edge
 topx   output     top plate of the X array
 topy   output     top plate of the Y array
@@ -146,8 +146,10 @@ plate      th in hold, AC capacitance of topx over a 37-point sweep (Plate, belo
 =========  ==============================================================================
 
 The figures below are from ``signoff run signoff/sar8.toml`` on this change (pedestal and
-nodummy in LSB, tracking and held in dB, droop and plate in LSB). Every row is met at every
-corner.
+nodummy in LSB, tracking and held in dB, droop and plate in LSB). The benches drive vinp and vinn
+from ideal voltage sources, and every row is met at every corner with that drive. Each input must
+be driven from a low-impedance source, because S1 pushes charge back into the driver when it
+opens. With 1 kohm in series with each input, the pedestal fails its row at ff and 125 C.
 
 =======  ===================  ===================  ===============  ==========  ============  ============
 Corner   pedestal (0.5 LSB)   th_nodummy, same     tracking (56)    held (53)   droop (0.25)  plate (0.25)

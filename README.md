@@ -16,7 +16,7 @@ return its name. `source sinter.tcl` inside Magic, started with the sky130A magi
 |---|---|---|
 | `sinter::tgate -dummy half -w 1` | a transmission gate with its half-size dummy, or none (`-dummy none`) | built; clean at its parameter corners, misses the tgate_dummy row (see the Layout library reference) |
 | `sinter::ring -type p -around $cell` | a closed tap ring around a cell | built |
-| `sinter::block th`, `sinter::block th_nodummy` | the track-and-hold, with and without dummies | built; th meets its pedestal, tracking, droop, held and plate rows after extraction at every corner |
+| `sinter::block th`, `sinter::block th_nodummy` | the track-and-hold, with and without dummies | built; th meets its pedestal, tracking, droop, held and plate rows after extraction at every corner, with the inputs driven from ideal sources |
 | `sinter::pair -dev nfet_01v8 -w 2 -l 0.5 -fingers 4 -pattern ABBA -dummies 1 -ring p` | a matched pair in one row, halves in the pattern, dummies at both ends, closed tap ring | built; clean at its parameter corners |
 | `sinter::mirror -dev pfet_01v8 -ratio 1:4 -l 1 -ring n` | a current mirror, units of in spread through those of out, dummies, closed tap ring | built; clean at its parameter corners |
 | `sinter::block comparator` | the comparator: dynamic preamplifier, regenerative latch and SR latch, from seven pairs and kit cells | built; meets its noise and decision rows after extraction at every corner; the tail_halved fault is a listed miss |
